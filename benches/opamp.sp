@@ -1,0 +1,122 @@
+Op-amp block figures: quiescent and power-down current, offset, large-signal step, ripple feed-forward
+.option num_threads=1
+.param vswdc = 1.8512
+.param period = 62.5n
+.param vswitch = {vswdc + 0.04}
+.param plateau = {period*vswitch/vdd - 1n}
+
+* SUPPLIES AND ENABLES
+VDD vdd 0 {vdd}
+VDDPAIR vddpair 0 {vdd}
+VEN enable 0 {vdd}
+REN enable en 1k
+VENB enableb 0 0
+RENB enableb enb 1k
+
+* TARGET THROUGH 50 OHM
+VENV envsource 0 pwl(0 0.8 10u 0.8)
+RENV envsource env 50
+
+* DUT WITH PA LOAD AND INDUCTOR
+* The source behind the inductor carries the DC load current, so the op-amp idles at 1.6 V.
+XDUT env out out sw isense ib en enb vdd 0 opamp
+RLOAD out 0 20
+CLOAD out 0 100p
+VSW sw 0 dc {vswdc}
+LBUCK sw coil 1u
+RBUCK coil out 3.14
+
+* RIPPLE PAIR
+* Both copies see the same switching node. The second has its sw pin on its own output, so its
+* feed-forward capacitor only completes the upper divider arm and nothing is injected.
+XFED env outfed outfed swnode isensefed ibfed en enb vddpair 0 opamp
+XPLAIN env outplain outplain outplain isenseplain ibplain en enb vddpair 0 opamp
+VSWITCH swsource 0 pwl(0 {vswitch} 299n {vswitch} 300n 0 301n {vdd} {301n+plateau} {vdd}
++ {302n+plateau} 0 {300n+period} 0) r=300n
+RSWITCH swsource swnode 0.5
+LFED swnode coilfed 1u
+RFED coilfed outfed 3.14
+RLOADFED outfed 0 20
+CLOADFED outfed 0 100p
+LPLAIN swnode coilplain 1u
+RPLAIN coilplain outplain 3.14
+RLOADPLAIN outplain 0 20
+CLOADPLAIN outplain 0 100p
+
+* STAND-INS
+IIB ib 0 10u
+IIBFED ibfed 0 10u
+IIBPLAIN ibplain 0 10u
+ECONVEYOR conveyor 0 out 0 1
+RCONVEYOR conveyor isense 10
+ECONVEYORFED conveyorfed 0 outfed 0 1
+RCONVEYORFED conveyorfed isensefed 10
+ECONVEYORPLAIN conveyorplain 0 outplain 0 1
+RCONVEYORPLAIN conveyorplain isenseplain 10
+
+.save v(out) v(env) v(vdd) i(VDD) v(outfed) v(outplain)
+
+.control
+set num_threads=1
+
+* QUIESCENT, OFFSET AND RIPPLE
+tran 0.2n 2u
+meas tran idd_total avg i(VDD) from=1.6u to=2u
+meas tran vout_mean avg v(out) from=1.6u to=2u
+meas tran venv_mean avg v(env) from=1.6u to=2u
+meas tran fed_max max v(outfed) from=1.6u to=2u
+meas tran fed_min min v(outfed) from=1.6u to=2u
+meas tran plain_max max v(outplain) from=1.6u to=2u
+meas tran plain_min min v(outplain) from=1.6u to=2u
+meas tran fed_total rms v(outfed) from=1.6u to=2u
+meas tran fed_mean avg v(outfed) from=1.6u to=2u
+meas tran plain_total rms v(outplain) from=1.6u to=2u
+meas tran plain_mean avg v(outplain) from=1.6u to=2u
+let iq_ma = -idd_total*1000
+let offset_mv = (vout_mean/2 - venv_mean)*1000
+let ripple_fed_mv = (fed_max - fed_min)*1000
+let ripple_plain_mv = (plain_max - plain_min)*1000
+let ripple_cancel_pct = 100*(1 - ripple_fed_mv/ripple_plain_mv)
+let ripple_fed_rms_mv = sqrt(fed_total^2 - fed_mean^2)*1000
+let ripple_plain_rms_mv = sqrt(plain_total^2 - plain_mean^2)*1000
+let ripple_cancel_rms_pct = 100*(1 - ripple_fed_rms_mv/ripple_plain_rms_mv)
+print iq_ma offset_mv
+print ripple_fed_mv ripple_plain_mv ripple_cancel_pct
+print ripple_fed_rms_mv ripple_plain_rms_mv ripple_cancel_rms_pct
+
+* LARGE-SIGNAL STEP
+* ENV 0.5 V to 1.1 V and back, so OUT steps between 1.0 V and 2.2 V.
+alter @VSWITCH[pwl] = [ 0 1.8912 10u 1.8912 ]
+alter @VENV[pwl] = [ 0 0.5 300n 0.5 310n 1.1 700n 1.1 710n 0.5 1.2u 0.5 ]
+tran 0.2n 1.2u
+let t20_rise = 0
+let t80_rise = 0
+let t20_fall = 0
+let t80_fall = 0
+meas tran t20_rise when v(out)=1.24 rise=1
+meas tran t80_rise when v(out)=1.96 rise=1
+meas tran t80_fall when v(out)=1.96 fall=1
+meas tran t20_fall when v(out)=1.24 fall=1
+meas tran out_peak max v(out) from=300n to=700n
+meas tran out_high avg v(out) from=600n to=700n
+let slew_rise_vus = 0.72/(t80_rise - t20_rise)/1e6
+let slew_fall_vus = 0.72/(t20_fall - t80_fall)/1e6
+let step_overshoot_mv = (out_peak - out_high)*1000
+print slew_rise_vus slew_fall_vus step_overshoot_mv
+
+* POWER-DOWN
+* The bias cell sinks nothing when disabled, and OUT falls to 0 V through the load.
+let vsupply = v(vdd)[0]
+alter VEN dc = 0
+alter VENB dc = $&vsupply
+alter IIB dc = 0
+alter IIBFED dc = 0
+alter IIBPLAIN dc = 0
+alter VSW dc = 0
+alter @VENV[pwl] = [ 0 0.8 10u 0.8 ]
+tran 1n 2u
+meas tran idd_down avg i(VDD) from=1u to=2u
+let ipd_ua = -idd_down*1e6
+print ipd_ua
+.endc
+.end

@@ -1,0 +1,89 @@
+.subckt opamp env out sense sw isense ib en enb vdd vss
+
+* BIAS FROM IB
+XMB0 ib ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMB1 tail ib vdd vdd sg13_hv_pmos w=2200u l=2u ng=110         ; 2.2 mA tail, gm1 sets the loop bandwidth
+XMB2 nbias ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMB3 nbias nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMB4 pcas nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMB5 pcas pcas vdd vdd sg13_hv_pmos w=8u l=1.6u ng=1            ; holds top1 near vdd - 0.25 V
+XMB6 ncas ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMB7 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1            ; holds the folding nodes near 0.25 V
+
+* CLASS-AB BIAS STACKS
+XMB8 pstack pstack vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1      ; sets about 4.5 mA idle in the output stage
+XMB9 pab pab pstack pstack sg13_hv_pmos w=2.35u l=0.4u ng=1
+XMB10 pab nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMB11 nstack nstack vss vss sg13_hv_nmos w=2.6u l=0.45u ng=1   ; same idle in the output NMOS
+XMB12 nab nab nstack vss sg13_hv_nmos w=1.18u l=0.45u ng=1
+XMB13 nab ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+
+* INPUT PAIR
+* Each side is four units (one per quadrant of the common-centroid array), so each unit
+* draws its own length mismatch, which is what dominates the offset of short devices.
+XM1A fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=10       ; 1800 um a side, offset under 0.8 mV
+XM1B fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=10
+XM1C fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=10
+XM1D fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=10
+XM2A fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
+XM2B fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
+XM2C fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
+XM2D fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
+
+* FOLDING SINKS AND CASCODES
+XM3 fold1 nbias vss vss sg13_hv_nmos w=1300u l=2u ng=65        ; tail/2 plus 200 uA for the output branch
+XM4 fold2 nbias vss vss sg13_hv_nmos w=1300u l=2u ng=65
+XM5 gn ncas fold1 vss sg13_hv_nmos w=200u l=0.45u ng=10        ; wide to keep the folding pole high
+XM6 mirror ncas fold2 vss sg13_hv_nmos w=200u l=0.45u ng=10
+
+* CASCODED MIRROR
+XM7 top1 mirror vdd vdd sg13_hv_pmos w=150u l=0.4u ng=10       ; short, for a high mirror pole
+XM8 top2 mirror vdd vdd sg13_hv_pmos w=150u l=0.4u ng=10
+XM9 gp pcas top1 vdd sg13_hv_pmos w=300u l=0.4u ng=10
+XM10 mirror pcas top2 vdd sg13_hv_pmos w=300u l=0.4u ng=10
+
+* FLOATING CLASS-AB CONTROL
+XM11 gn pab gp gp sg13_hv_pmos w=20u l=0.4u ng=4
+XM12 gp nab gn vss sg13_hv_nmos w=10u l=0.45u ng=2
+XCAB gp gn cap_cmim w=90u l=90u                                 ; 12 pF ties the two gates at high frequency
+
+* OUTPUT STAGE
+XMPO out gp vdd vdd sg13_hv_pmos w=5000u l=0.4u ng=100         ; 60 mA at 0.5 V across it at ss
+XMNO out gn vss vss sg13_hv_nmos w=1300u l=0.45u ng=100        ; 60 mA at 0.5 V across it at ss
+
+* MILLER COMPENSATION
+XCCP millerp gp cap_cmim w=50u l=50u                            ; 3.8 pF
+XRZP out millerp vss rppd w=10u l=20u                  ; zero near the load pole
+XCCN millern gn cap_cmim w=38u l=38u                            ; 2.2 pF
+XRZN out millern vss rppd w=10u l=20u
+
+* REPLICA AT 1:100
+XMPR isense gp vdd vdd sg13_hv_pmos w=50u l=0.4u ng=1           ; one finger of the output PMOS
+XMNR isense gn vss vss sg13_hv_nmos w=13u l=0.45u ng=1          ; one finger of the output NMOS
+
+* GAIN-2 DIVIDER AND RIPPLE FEED-FORWARD
+XRUP sense fb vss rppd w=10u l=100u                      ; wide for a matched ratio
+XRDN fb vss vss rppd w=10u l=100u
+XCUP sense fb cap_cmim w=74.7u l=74.7u
+XCDN fb vss cap_cmim w=63u l=63u
+XCFF sw fb cap_cmim w=10u l=10u
+
+* POWER-DOWN CLAMPS
+XSP1 ib en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSP2 mirror en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSP3 pcas en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSP4 pab en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSP5 pstack en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSP6 gp en vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
+XSN1 nbias enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XSN2 ncas enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XSN3 nab enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XSN4 nstack enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XSN5 gn enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+
+* WIRE ESTIMATES
+XCW1 gp vss cparasitic c=300f     ; wire estimate, gate bus of the output PMOS
+XCW2 gn vss cparasitic c=150f     ; wire estimate, gate bus of the output NMOS
+XCW3 out vss cparasitic c=500f    ; wire estimate, output bus to the pad
+
+.ends opamp
