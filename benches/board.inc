@@ -2,17 +2,19 @@
 * Shared by the whole-modulator decks, which add ENV, EN, CLK and the PA load.
 
 * SUPPLIES AND PACKAGE
-Vvdd vdd_board 0 {vdd}
+* The decks start from the zero state (uic), so the supplies ramp up at power-on,
+* VDDL last, and every latch comes up as it would on the board.
+Vvdd vdd_board 0 PWL(0 0 20n {vdd})
 Lvdd vdd_board vdd_pin 0.3n
 Rvdd vdd_pin vdd 20m
-Vpvdd pvdd_board 0 {vdd}
+Vpvdd pvdd_board 0 PWL(0 0 20n {vdd})
 Lpvdd pvdd_board pvdd_pin 0.3n
 Rpvdd pvdd_pin pvdd 20m
 Lvss 0 vss_pin 0.3n
 Rvss vss_pin vss 20m
 Lpvss 0 pvss_pin 0.3n
 Rpvss pvss_pin pvss 20m
-Vvddl vddl_board 0 {vddl}
+Vvddl vddl_board 0 PWL(0 0 20n 0 40n {vddl})
 Rvddl vddl_board vddl 1
 
 * THRESHOLD RESISTORS

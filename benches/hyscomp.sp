@@ -10,8 +10,9 @@ RENB enbr enb 1k
 
 * REPLICA CURRENT INTO ISENSE
 * Idle, +-150 uA for the conveyor error, ramps of 0.1 uA/ns through the trip
-* points, then steps to 1.5 times the threshold. The replica is a current with 100 kohm and
-* 100 fF, so any offset between ISENSE and OUT shows up in the sensed current.
+* points, then steps to 1.5 times the threshold. The replica is a current
+* source with 100 kohm to OUT and 100 fF, so an offset between ISENSE and OUT
+* shows up in the sensed current.
 
 * ONE COMPARATOR FOR EACH OUTPUT VOLTAGE
 .subckt hyscell q en enb vdd params: level=1.6
@@ -142,8 +143,9 @@ if failed > 0
 end
 
 * FIGURES
-* Trip currents are referred to the op-amp output (100 x isense) at OUT = 1.6 V,
-* the other figures are the worst of the three output levels.
+* Trip currents are referred to the op-amp output (100 x ISENSE) at OUT = 1.6 V.
+* The other figures are the worst of the three output levels. The conveyor
+* current is the whole cell at idle, bias and comparators included.
 let thr_p_ma = 100*isp2*1e3
 let thr_n_ma = -100*irn2*1e3
 let errs = vector(6)

@@ -73,6 +73,7 @@ meas tran fed_mean avg v(outfed) from=1.6u to=2u
 meas tran plain_total rms v(outplain) from=1.6u to=2u
 meas tran plain_mean avg v(outplain) from=1.6u to=2u
 let iq_ma = -idd_total*1000
+* offset referred to ENV, OUT/2 - ENV
 let offset_mv = (vout_mean/2 - venv_mean)*1000
 let ripple_fed_mv = (fed_max - fed_min)*1000
 let ripple_plain_mv = (plain_max - plain_min)*1000
@@ -85,8 +86,11 @@ print ripple_fed_mv ripple_plain_mv ripple_cancel_pct
 print ripple_fed_rms_mv ripple_plain_rms_mv ripple_cancel_rms_pct
 
 * LARGE-SIGNAL STEP
-* ENV 0.5 V to 1.1 V and back, so OUT steps between 1.0 V and 2.2 V.
+* ENV 0.5 V to 1.1 V and back, so OUT steps between 1.0 V and 2.2 V. The inductor is made
+* large so that it holds 80 mA through the step, and the op-amp swings from -30 to +30 mA.
 alter @VSWITCH[pwl] = [ 0 1.8912 10u 1.8912 ]
+alter VSW dc = 1.2512
+alter LBUCK = 1
 alter @VENV[pwl] = [ 0 0.5 300n 0.5 310n 1.1 700n 1.1 710n 0.5 1.2u 0.5 ]
 tran 0.2n 1.2u
 let t20_rise = 0
@@ -97,12 +101,17 @@ meas tran t20_rise when v(out)=1.24 rise=1
 meas tran t80_rise when v(out)=1.96 rise=1
 meas tran t80_fall when v(out)=1.96 fall=1
 meas tran t20_fall when v(out)=1.24 fall=1
+let slope = deriv(v(out))
+meas tran slope_rise max slope from=300n to=400n
+meas tran slope_fall min slope from=700n to=800n
 meas tran out_peak max v(out) from=300n to=700n
 meas tran out_high avg v(out) from=600n to=700n
-let slew_rise_vus = 0.72/(t80_rise - t20_rise)/1e6
-let slew_fall_vus = 0.72/(t20_fall - t80_fall)/1e6
+let slew_rise_vus = slope_rise/1e6
+let slew_fall_vus = -slope_fall/1e6
+let edge_rise_ns = (t80_rise - t20_rise)*1e9
+let edge_fall_ns = (t20_fall - t80_fall)*1e9
 let step_overshoot_mv = (out_peak - out_high)*1000
-print slew_rise_vus slew_fall_vus step_overshoot_mv
+print slew_rise_vus slew_fall_vus edge_rise_ns edge_fall_ns step_overshoot_mv
 
 * POWER-DOWN
 * The bias cell sinks nothing when disabled, and OUT falls to 0 V through the load.
@@ -113,6 +122,7 @@ alter IIB dc = 0
 alter IIBFED dc = 0
 alter IIBPLAIN dc = 0
 alter VSW dc = 0
+alter LBUCK = 1u
 alter @VENV[pwl] = [ 0 0.8 10u 0.8 ]
 tran 1n 2u
 meas tran idd_down avg i(VDD) from=1u to=2u

@@ -1,7 +1,7 @@
 pd: whole modulator held in power-down
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
-.option num_threads=1
+.option num_threads=1 method=trap
 
 * STIMULUS
 * EN stays low and CLK is stopped, so only leakage may flow.
@@ -14,7 +14,7 @@ Rpa pa 0 20
 Cpa pa 0 100p
 
 .save i(vvdd) i(vpvdd) v(pa)
-.tran 2n 3u
+.tran 2n 3u uic
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 quiescent: whole modulator enabled with the load removed
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
-.option num_threads=1
+.option num_threads=1 method=trap
 
 * STIMULUS
 Venv env_src 0 0.8
@@ -13,7 +13,7 @@ Vclk clk_src 0 PULSE(0 {vddl} 10n 0.5n 0.5n 12n 25n)
 Rpa pa 0 1g
 
 .save i(vvdd) i(vpvdd) i(vvddl) v(vdd_board) v(pvdd_board) v(vddl_board) v(pa)
-.tran 1n 3.5u
+.tran 1n 3.5u uic
 
 .control
 set num_threads=1

@@ -26,10 +26,13 @@ VSW sw 0 dc 2.0
 LBUCK sw coil 1u
 RBUCK coil out 3.14
 
-* STAND-INS
-IIB ib 0 10u
-ECONVEYOR conveyor 0 out 0 1
-RCONVEYOR conveyor isense 10
+* BIAS AND CONVEYOR
+* The comparator's conveyor holds the replica drains at the voltage of OUT.
+Xbias en enb ib ib_comp ib_zcd vdd 0 bias
+Rzcd_load vdd ib_zcd 100k
+Rithp vdd ithp 160k
+Rithn vdd ithn 160k
+Xcomp isense out ithp ithn ib_comp q qb en enb vdd 0 hyscomp
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@ track: whole modulator on the 10 MHz envelope
 .include $ROOT/cells/etsm.spice
 .include $ROOT/tests/cases/envelope_10mhz.spice
 .include $ROOT/benches/board.inc
-.option num_threads=1
+.option num_threads=1 method=trap
 
 * STIMULUS
 Xenvelope target env_src envelope_10mhz
@@ -15,7 +15,7 @@ Rpa pa_load 0 20
 Cpa pa_load 0 100p
 
 .save v(pa) v(target) v(vdd_board) v(pvdd_board) i(vamp) i(vload) i(vvdd) i(vpvdd)
-.tran 1n 6u
+.tran 1n 6u uic
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 wake: whole modulator waking to a 1.6 V target
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
-.option num_threads=1
+.option num_threads=1 method=trap
 
 * STIMULUS
 Venv env_src 0 0.8
@@ -13,7 +13,7 @@ Rpa pa 0 20
 Cpa pa 0 100p
 
 .save v(pa)
-.tran 1n 2.6u
+.tran 1n 2.6u uic
 
 .control
 set num_threads=1

@@ -21,6 +21,10 @@ Xdrive_p pdrv pg PVDD PVSS gatedrv
 Xdrive_n ndrv ng PVDD PVSS gatedrv
 Xpower pg ng SW PVDD PVSS powerstage
 
+* SUPPLY DECOUPLING
+Xdecap_analog VDD VSS decap
+Xdecap_power PVDD PVSS decap
+
 * WIRE ESTIMATES
 * About 300 um of routing between the core blocks for each of these nets.
 Xwire_isense isense VSS cparasitic c=40f

@@ -30,7 +30,7 @@ XMFN gp abn gn vss sg13_hv_nmos w=2u l=0.5u ng=1
 
 XMAN0 abn ib vdd vdd sg13_hv_pmos w=4u l=2u ng=1
 XMAN2 abn abn abn1 vss sg13_hv_nmos w=4u l=0.5u ng=1 $ twice XMFN at twice its current
-XMAN1 abn1 abn1 vss vss sg13_hv_nmos w=20u l=0.5u ng=4 $ 2/5 of XMON, sets about 25 uA idle
+XMAN1 abn1 abn1 vss vss sg13_hv_nmos w=20u l=0.5u ng=4 $ 2/5 of XMON, about 35 uA idle
 XMAP0 abp nb vss vss sg13_hv_nmos w=2u l=2u ng=1
 XMAP2 abp abp abp1 vdd sg13_hv_pmos w=8u l=0.5u ng=1 $ twice XMFP at twice its current
 XMAP1 abp1 abp1 vdd vdd sg13_hv_pmos w=32u l=0.4u ng=8 $ 2/5 of XMOP

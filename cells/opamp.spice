@@ -6,16 +6,16 @@ XMB1 tail ib vdd vdd sg13_hv_pmos w=2200u l=2u ng=110         ; 2.2 mA tail, gm1
 XMB2 nbias ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XMB3 nbias nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
 XMB4 pcas nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
-XMB5 pcas pcas vdd vdd sg13_hv_pmos w=8u l=1.6u ng=1            ; holds top1 near vdd - 0.25 V
+XMB5 pcas pcas vdd vdd sg13_hv_pmos w=8u l=1.6u ng=1            ; holds top1 and top2 near vdd - 0.25 V
 XMB6 ncas ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
-XMB7 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1            ; holds the folding nodes near 0.25 V
+XMB7 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1              ; holds the folding nodes near 0.3 V
 
 * CLASS-AB BIAS STACKS
-XMB8 pstack pstack vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1      ; sets about 4.5 mA idle in the output stage
-XMB9 pab pab pstack pstack sg13_hv_pmos w=2.35u l=0.4u ng=1
+XMB8 pstack pstack vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1      ; 4.8 mA idle in the output stage
+XMB9 pab pab pstack pstack sg13_hv_pmos w=2.35u l=0.4u ng=1    ; current density of XM11
 XMB10 pab nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
 XMB11 nstack nstack vss vss sg13_hv_nmos w=2.6u l=0.45u ng=1   ; same idle in the output NMOS
-XMB12 nab nab nstack vss sg13_hv_nmos w=1.18u l=0.45u ng=1
+XMB12 nab nab nstack vss sg13_hv_nmos w=1.18u l=0.45u ng=1     ; current density of XM12
 XMB13 nab ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 
 * INPUT PAIR
@@ -31,7 +31,7 @@ XM2C fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
 XM2D fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
 
 * FOLDING SINKS AND CASCODES
-XM3 fold1 nbias vss vss sg13_hv_nmos w=1300u l=2u ng=65        ; tail/2 plus 200 uA for the output branch
+XM3 fold1 nbias vss vss sg13_hv_nmos w=1300u l=2u ng=65        ; tail/2 plus 170 uA for the output branch
 XM4 fold2 nbias vss vss sg13_hv_nmos w=1300u l=2u ng=65
 XM5 gn ncas fold1 vss sg13_hv_nmos w=200u l=0.45u ng=10        ; wide to keep the folding pole high
 XM6 mirror ncas fold2 vss sg13_hv_nmos w=200u l=0.45u ng=10
@@ -53,7 +53,7 @@ XMNO out gn vss vss sg13_hv_nmos w=1300u l=0.45u ng=100        ; 60 mA at 0.5 V 
 
 * MILLER COMPENSATION
 XCCP millerp gp cap_cmim w=50u l=50u                            ; 3.8 pF
-XRZP out millerp vss rppd w=10u l=20u                  ; zero near the load pole
+XRZP out millerp vss rppd w=10u l=20u                          ; zero near the load pole
 XCCN millern gn cap_cmim w=38u l=38u                            ; 2.2 pF
 XRZN out millern vss rppd w=10u l=20u
 
@@ -62,11 +62,13 @@ XMPR isense gp vdd vdd sg13_hv_pmos w=50u l=0.4u ng=1           ; one finger of 
 XMNR isense gn vss vss sg13_hv_nmos w=13u l=0.45u ng=1          ; one finger of the output NMOS
 
 * GAIN-2 DIVIDER AND RIPPLE FEED-FORWARD
-XRUP sense fb vss rppd w=10u l=100u                      ; wide for a matched ratio
+XRUP sense fb vss rppd w=10u l=100u                            ; wide for a matched ratio
 XRDN fb vss vss rppd w=10u l=100u
+* The upper arm is the lower arm plus the input-pair capacitance (about 2.6 pF) less XCFF,
+* so the gain stays 2 at every frequency when SW equals OUT.
 XCUP sense fb cap_cmim w=74.7u l=74.7u
 XCDN fb vss cap_cmim w=63u l=63u
-XCFF sw fb cap_cmim w=10u l=10u
+XCFF sw fb cap_cmim w=10u l=10u                                 ; 150 fF, best ripple cancellation at tt
 
 * POWER-DOWN CLAMPS
 XSP1 ib en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1

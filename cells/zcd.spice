@@ -6,6 +6,7 @@ XMB2 vb ib vdd vdd sg13_hv_pmos w=2u l=2u ng=1 $ half of ib
 XMB0 vb vb vss vss sg13_hv_nmos w=5u l=1u ng=1 $ 5 uA, every tail copies this density
 XMBD1 ib en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XMBD2 vb enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XCB vb vss cap_cmim w=18u l=18u $ 0.5 pF against the gate kick from SW
 
 * COMMON-GATE INPUT
 * The input device sits on SW and its twin on VSS, with one gate bias, so the
@@ -16,48 +17,49 @@ XM1 oa vb rfi vss sg13_hv_nmos w=10u l=1u ng=2 $ 10 uA, large area for offset
 XM2 ob vb swi vss sg13_hv_nmos w=10u l=1u ng=2
 XMSR rfi vdd vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 XMSS swi ng sw vss sg13_hv_nmos w=20u l=0.45u ng=2 $ about 80 ohm, 0.8 mV drop
-XMSG swi ngb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMLA oa oa vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 $ small load for speed, gain about 5
+XMLB ob ob vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+XMSG swi ngb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ holds the input at VSS while ng is low
 XMGIP ngb ng vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 XMGIN ngb ng vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
+* PARKING
 * While ng is low an extra sink parks the comparator on the negative side,
 * where every NMOS phase begins, so nothing has to recover when ng rises.
 XMOB1 ob ngb obs vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMOB2 obs vb vss vss sg13_hv_nmos w=2u l=1u ng=1 $ 2 uA, above the early-trip current
-XCB vb vss cap_cmim w=18u l=18u $ 0.5 pF against the gate kick from SW
-XMLA oa oa vdd vdd sg13_hv_pmos w=1u l=1u ng=1 $ gain about 6 at 1 ns
-XMLB ob ob vdd vdd sg13_hv_pmos w=1u l=1u ng=1
 
 * EARLY TRIP
-* A small current into the input side moves the trip point about 4.5 mV below
-* zero. This cancels the 6 to 8 ns detector delay at the typical inductor slope.
-XMOF ob ib vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1 $ about 1 uA
+* A small current into the input side moves the trip point about 3 mV below
+* zero. This cancels the detector delay of about 5 ns at an inductor slope of
+* 1.5 mA/ns, so slower and faster slopes trip a few mA early and late.
+XMOF ob ib vdd vdd sg13_hv_pmos w=0.5u l=4.9u ng=1 $ about 0.5 uA
 
 * GAIN STAGES
 * Diode loads keep every stage linear and fast. Only the last stage swings wide.
 XMT2 tail2 vb vss vss sg13_hv_nmos w=10u l=1u ng=2 $ 10 uA
-XMN2A pa ob tail2 vss sg13_hv_nmos w=8u l=0.45u ng=2
-XMN2B pb oa tail2 vss sg13_hv_nmos w=8u l=0.45u ng=2
-XMP2A pa pa vdd vdd sg13_hv_pmos w=1u l=1.5u ng=1
-XMP2B pb pb vdd vdd sg13_hv_pmos w=1u l=1.5u ng=1
+XMN2A pa ob tail2 vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMN2B pb oa tail2 vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMP2A pa pa vdd vdd sg13_hv_pmos w=0.5u l=0.75u ng=1
+XMP2B pb pb vdd vdd sg13_hv_pmos w=0.5u l=0.75u ng=1
 
 XMT3 tail3 vb vss vss sg13_hv_nmos w=10u l=1u ng=2 $ 10 uA
-XMN3A ra pa tail3 vss sg13_hv_nmos w=8u l=0.45u ng=2
-XMN3B rb pb tail3 vss sg13_hv_nmos w=8u l=0.45u ng=2
-XMP3A ra ra vdd vdd sg13_hv_pmos w=1u l=1.5u ng=1
-XMP3B rb rb vdd vdd sg13_hv_pmos w=1u l=1.5u ng=1
+XMN3A ra pa tail3 vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMN3B rb pb tail3 vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMP3A ra ra vdd vdd sg13_hv_pmos w=0.5u l=0.75u ng=1
+XMP3B rb rb vdd vdd sg13_hv_pmos w=0.5u l=0.75u ng=1
 
 * OUTPUT STAGE
 * Copies of both diode loads, one of them through a mirror, so the stage
 * switches where the stages before it balance.
-XMI0P nd ra vdd vdd sg13_hv_pmos w=2u l=1.5u ng=1
-XMI0N nd nd vss vss sg13_hv_nmos w=2u l=1u ng=1
-XMI1P cmp rb vdd vdd sg13_hv_pmos w=2u l=1.5u ng=1 $ twice the load, 10 uA
-XMI1N cmp nd vss vss sg13_hv_nmos w=2u l=1u ng=1
+XMI0P nd ra vdd vdd sg13_hv_pmos w=1u l=0.75u ng=1
+XMI0N nd nd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XMI1P cmp rb vdd vdd sg13_hv_pmos w=1u l=0.75u ng=1 $ twice the load, 10 uA
+XMI1N cmp nd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XMND nd enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMCD cmp enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XMI2P cmpi cmp vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-XMI2N cmpi cmp vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMI2P cmpi cmp vdd vdd sg13_hv_pmos w=1u l=1u ng=1 $ low threshold, cmp starts low
+XMI2N cmpi cmp vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XMI3P cmpo cmpi vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 XMI3N cmpo cmpi vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 

@@ -7,11 +7,22 @@ module seq (
   output logic en_buck
 );
 
+  logic sync_first, sync_second;
+  logic [3:0] count;
+  logic amp_on, buck_on;
+
+  // CLOCK GATE
+  // The clock stops at one AND gate once the buck is released, so the flops idle while
+  // the modulator runs. running falls just after a rising edge and rises only while EN
+  // holds every flop in reset, so a plain gate makes no false edge.
+  logic running, gated_clk;
+
+  assign running   = ~buck_on;
+  assign gated_clk = clk & running;
+
   // RELEASE SYNCHRONISER
   // EN low clears every flop at once, so power-down needs no clock edge.
-  logic sync_first, sync_second;
-
-  always_ff @(posedge clk or negedge en) begin
+  always_ff @(posedge gated_clk or negedge en) begin
     if (!en) begin
       sync_first  <= 1'b0;
       sync_second <= 1'b0;
@@ -22,18 +33,15 @@ module seq (
   end
 
   // CYCLE COUNTER
-  logic [4:0] count;
-  logic       amp_on, buck_on;
-
-  always_ff @(posedge clk or negedge en) begin
+  always_ff @(posedge gated_clk or negedge en) begin
     if (!en) begin
       count   <= '0;
       amp_on  <= 1'b0;
       buck_on <= 1'b0;
     end else if (sync_second) begin
-      if (!buck_on) count <= count + 5'd1;
-      if (count == 5'd7)  amp_on  <= 1'b1;
-      if (count == 5'd15) buck_on <= 1'b1;
+      count <= count + 4'd1;
+      if (count == 4'd7)  amp_on  <= 1'b1;
+      if (count == 4'd15) buck_on <= 1'b1;
     end
   end
 
