@@ -1,7 +1,9 @@
 pd: whole modulator held in power-down
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
-.option num_threads=1 method=trap
+* The whole modulator runs with trapezoidal integration and the default tolerance, because
+* gear lost its step at clock edges and 1e-4 tripled the run time.
+.option num_threads=1 method=trap reltol=1e-3
 
 * STIMULUS
 * EN stays low and CLK is stopped, so only leakage may flow.

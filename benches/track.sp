@@ -2,7 +2,9 @@ track: whole modulator on the 10 MHz envelope
 .include $ROOT/cells/etsm.spice
 .include $ROOT/tests/cases/envelope_10mhz.spice
 .include $ROOT/benches/board.inc
-.option num_threads=1 method=trap
+* The whole modulator runs with trapezoidal integration, the default tolerance and a 1 Gohm
+* shunt on every node, because gear and bare floating nodes lost the step at clock edges.
+.option num_threads=1 method=trap reltol=1e-3 rshunt=1e9
 
 * STIMULUS
 Xenvelope target env_src envelope_10mhz

@@ -1,7 +1,9 @@
 wake: whole modulator waking to a 1.6 V target
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
-.option num_threads=1 method=trap
+* The whole modulator runs with trapezoidal integration, the default tolerance and a 1 Gohm
+* shunt on every node, because gear and bare floating nodes lost the step at clock edges.
+.option num_threads=1 method=trap reltol=1e-3 rshunt=1e9
 
 * STIMULUS
 Venv env_src 0 0.8
