@@ -1,13 +1,17 @@
 .subckt opamp env out sense sw isense ib en enb vdd vss
 
 * BIAS FROM IB
+* The 10 uA reference is raised to 200 uA before it reaches the large mirror gates, so the
+* bias nodes charge in tens of nanoseconds at enable instead of microseconds.
 XMB0 ib ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
-XMB1 tail ib vdd vdd sg13_hv_pmos w=2200u l=2u ng=110         ; 2.2 mA tail, gm1 sets the loop bandwidth
-XMB2 nbias ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
-XMB3 nbias nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMB2 nbias ib vdd vdd sg13_hv_pmos w=200u l=2u ng=10           ; 200 uA into the NMOS reference
+XMB3 nbias nbias vss vss sg13_hv_nmos w=200u l=2u ng=10
+XMBP pbias nbias vss vss sg13_hv_nmos w=200u l=2u ng=10         ; 200 uA for the PMOS reference
+XMBQ pbias pbias vdd vdd sg13_hv_pmos w=200u l=2u ng=10
+XMB1 tail pbias vdd vdd sg13_hv_pmos w=2100u l=2u ng=105       ; 2.1 mA tail, gm1 sets the loop bandwidth
 XMB4 pcas nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
 XMB5 pcas pcas vdd vdd sg13_hv_pmos w=8u l=1.6u ng=1            ; holds top1 and top2 near vdd - 0.25 V
-XMB6 ncas ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMB6 ncas pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XMB7 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1              ; holds the folding nodes near 0.3 V
 
 * CLASS-AB BIAS STACKS
@@ -16,7 +20,7 @@ XMB9 pab pab pstack pstack sg13_hv_pmos w=2.35u l=0.4u ng=1    ; current density
 XMB10 pab nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
 XMB11 nstack nstack vss vss sg13_hv_nmos w=2.6u l=0.45u ng=1   ; same idle in the output NMOS
 XMB12 nab nab nstack vss sg13_hv_nmos w=1.18u l=0.45u ng=1     ; current density of XM12
-XMB13 nab ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
+XMB13 nab pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 
 * INPUT PAIR
 * Each side is four units (one per quadrant of the common-centroid array), so each unit
@@ -72,6 +76,7 @@ XCFF sw fb cap_cmim w=10u l=10u                                 ; 150 fF, best r
 
 * POWER-DOWN CLAMPS
 XSP1 ib en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+XSP7 pbias en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP2 mirror en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP3 pcas en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP4 pab en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1

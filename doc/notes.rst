@@ -26,6 +26,56 @@ Buck switch chain
   floated and stopped the disable edge at ss_cold and ss_hot. The planted fault
   now ties the drain to vss.
 
+Op-amp
+------
+
+- The first cut had a 12 MHz loop bandwidth. The PMOS cascode bias was too low,
+  so the cascode and the mirror sat in triode. The cascode-bias diode was resized,
+  the mirror made wider and shorter, and the tail raised to 2.2 mA.
+- The phase margin fell to 20 to 35 degrees at 60 mA either way, where the output
+  stage's transconductance nearly doubles. A 12 pF capacitor ties the two output
+  gates together, and each Miller capacitor has a series resistor.
+- Narrowing the class-AB bias stacks raised the idle current instead of lowering
+  it, because the idle follows ib times W(out) / W(stack). They were widened again.
+- The divider was first compensated without the input pair's 1.6 to 2.6 pF, which
+  pulled the high-frequency feedback factor to 0.47. The upper-arm capacitor now
+  carries that capacitance, less the feed-forward capacitor.
+- The offset was 2.6 mV one sigma. The kit's mismatch model draws a length error
+  for each instance whatever its width, so the pair now uses L = 0.6 um and four
+  instances a side (the common-centroid quadrants). A scratch run of 20 fixed-seed
+  samples gave 0.67 mV.
+- In the whole modulator the op-amp stayed dead for more than a microsecond after
+  enable. Its 10 uA reference drove the gates of the 2.2 mm tail and the 2.6 mm
+  folding sinks directly, some 30 pF, so the bias nodes took microseconds to
+  charge, the comparator latched the PMOS phase meanwhile and the buck drove OUT
+  to 2.8 V. The reference is now raised to 200 uA in two diode branches before it
+  reaches those gates, and OUT settles about 300 ns after enable.
+- The feed-forward capacitor cancels 38 to 62% of the ripple peak to peak, against
+  60%. What remains is a triangle from the resistive part of the closed-loop
+  output impedance, which a capacitor cannot cancel. A series R-C was tried and
+  was worse.
+
+Comparator and zero-current detector
+------------------------------------
+
+- The thresholds moved by 20% with OUT, because the current copies and the
+  conveyor outputs sat at different drain voltages. Cascoding both from a shared
+  bias brought the spread to about 3%.
+- The sense nodes slewed from rail to threshold and the delay was 3.6 ns.
+  Follower clamps hold each sense node near its inverter threshold, which gives
+  2.5 ns. The first clamps drew 300 uA through the detector inverters, which idle
+  at their threshold, so those inverters are now weak long-channel devices.
+- The detector took 30 ns to recover from the -0.7 V step of the dead time. A
+  switch driven by the NMOS gate now isolates its input, and a small sink parks
+  it on the negative side while the NMOS is off. Parked on the other side it had
+  tripped falsely just after blanking.
+- Cross-coupled gain-boost loads in the detector latched after parking and
+  recovered slowly. Its stages now use plain diode loads.
+- A detector delay of 8 ns made it trip up to 20 mA late at 2.5 mA/ns. Smaller
+  loads, a push-pull output stage and a built-in 3 mV early trip bring it within
+  5 mA at tt. The remaining spread is the delay times the slope range, and the
+  trip misses 5 mA at ss_cold, ss_hot and ff_hot at the slope extremes.
+
 Level shifter
 -------------
 
