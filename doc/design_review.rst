@@ -93,3 +93,9 @@ bench or test that now covers it.
      - The op-amp offset is budgeted at three sigma, at most 0.8 mV one sigma at
        ENV.
      - opamp bench offset with fixed-seed mismatch samples
+
+Of the covering benches, stab, startup, replica and pd run at their corners in
+the sign-off today. The whole-modulator transients (track, wake and quiescent)
+stop with a numerical failure in their first microsecond, so R1, R2, R6 and R8
+are not yet covered by a measured figure. The offset row of S2 is listed as open
+in signoff/pending.

@@ -37,7 +37,27 @@ a sequencer on the 1.2 V standard cells wakes bias, op-amp and buck in turn.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/etsm.toml` on this commit's netlists (schematic, with
+estimated wire loads, no layout yet). "Worst" is the worst corner of tt, ss_cold, ss_hot,
+ff_cold and ff_hot unless the row names one corner.
+
+| row | figure | limit | worst | at | status |
+|---|---|---|---|---|---|
+| function_typical | RMS tracking error, 10 MHz envelope | at most 60 mV | none | tt | not measured: the whole-modulator transient stops |
+| track_error | RMS tracking error, 10 MHz envelope | at most 60 mV | none | all | not measured |
+| opamp_current | op-amp RMS current over load RMS current | at most 35% | none | all | not measured |
+| efficiency | load power over 3.3 V supply power | at least 50% | none | all | not measured |
+| loop_ugb | loop unity-gain frequency, worst of nine points | at least 60 MHz | 50.2 MHz (65.6 at tt) | ss_hot | missed at ss_hot and ss_cold |
+| loop_pm | loop phase margin, worst of nine points | at least 50 deg | 43.8 deg (53.0 at tt) | ff_cold | missed at ff_cold and ff_hot |
+| bias_startup | bias within 5% after enable or ramp | at most 200 ns | 47.7 ns | ss_hot | met |
+| wake_time | enable to OUT within 20 mV of 1.6 V | at most 1000 ns | none | all | not measured |
+| pd_current | power-down current, CLK stopped | at most 2 uA | 0.47 uA | ff_hot | met |
+| quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | none | tt | not measured |
+| replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 6.6% | tt | met |
+| model_agreement | model against transistors | at most 20% | none | | model not built yet |
+| seq rows | sequencer bench, reset test, flow | | none | | not built yet |
+
+Every row that is not met stands in signoff/pending with its reason.
 
 ## Pins
 
