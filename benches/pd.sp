@@ -3,7 +3,10 @@ pd: whole modulator held in power-down
 .include $ROOT/benches/board.inc
 * The whole modulator runs with trapezoidal integration and the default tolerance, because
 * gear lost its step at clock edges and 1e-4 tripled the run time.
-.option num_threads=1 method=trap reltol=1e-3
+* The whole modulator runs with trapezoidal integration, the default reltol and a 10 uV
+* vntol. With the default 1 uV the sequencer's supply node failed to converge at clock
+* edges, and reltol 1e-4 also converges but takes three times as long.
+.option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
 
 * STIMULUS
 * EN stays low and CLK is stopped, so only leakage may flow.

@@ -2,9 +2,10 @@ track: whole modulator on the 10 MHz envelope
 .include $ROOT/cells/etsm.spice
 .include $ROOT/tests/cases/envelope_10mhz.spice
 .include $ROOT/benches/board.inc
-* The whole modulator runs with trapezoidal integration, the default tolerance and a 1 Gohm
-* shunt on every node, because gear and bare floating nodes lost the step at clock edges.
-.option num_threads=1 method=trap reltol=1e-3 rshunt=1e9
+* The whole modulator runs with trapezoidal integration, the default reltol and a 10 uV
+* vntol. With the default 1 uV the sequencer's supply node failed to converge at clock
+* edges, and reltol 1e-4 also converges but takes three times as long.
+.option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
 
 * STIMULUS
 Xenvelope target env_src envelope_10mhz

@@ -102,3 +102,19 @@ Whole-modulator simulation
   where many nodes of the disabled blocks float. The whole-modulator decks now
   start from the zero state and ramp the supplies up, as the board does at
   power-on.
+- From the zero state the whole-modulator transient still stops with 'timestep
+  too small' (a step of 1.25e-21 s) within the first microsecond. It stops at a
+  rising clock edge about 0.15 ns into the edge, or at the first buck edges after
+  en_buck. The sequencer alone on a 1 ohm VDDL reproduces the clock-edge case in
+  30 s. There it converges with reltol 1e-4 (gear or trapezoidal) or with vntol
+  1e-5, and fails with the default tolerances, with gear at reltol 1e-3, with a
+  1 Gohm shunt on every node, with gmin 1e-9 and with itl4 50. In the whole
+  modulator none of these settings passed both the clock edges and the first
+  buck edges, except backward Euler (gear, maxord 1), which ran 0.8 us of the
+  track deck without a failure but at about 30 ns a minute. This is still open.
+- The whole-modulator transient runs at about 100 ns a minute while the
+  sequencer counts and about 250 ns a minute after its clock is gated, so a full
+  track run would take some 25 minutes against the 6 minutes planned. The
+  sequencer's 350 standard-cell transistors are about two thirds of the devices
+  and their clock edges most of the time points. Without the sequencer the same
+  deck runs 500 ns in 30 s.
