@@ -1,9 +1,9 @@
 wake: whole modulator waking to a 1.6 V target
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
-* The whole modulator runs with trapezoidal integration, the default reltol and a 10 uV
-* vntol. With the default 1 uV the sequencer's supply node failed to converge at clock
-* edges, and reltol 1e-4 also converges but takes three times as long.
+* Trapezoidal integration with a 10 uV vntol, because the sequencer alone fails to converge
+* at its clock edges with the default 1 uV. The whole modulator still stops with a timestep
+* failure in its first microsecond, an open item in doc/notes.rst.
 .option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
 
 * STIMULUS
