@@ -3,9 +3,8 @@ pd: whole modulator held in power-down
 .include $ROOT/benches/board.inc
 * The whole modulator runs with trapezoidal integration and the default tolerance, because
 * gear lost its step at clock edges and 1e-4 tripled the run time.
-* Trapezoidal integration with a 10 uV vntol, because the sequencer alone fails to converge
-* at its clock edges with the default 1 uV. The whole modulator still stops with a timestep
-* failure in its first microsecond, an open item in doc/notes.rst.
+* The integration settings of the other whole-modulator decks. With EN low and CLK stopped
+* nothing switches, so this run completes.
 .option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
 
 * STIMULUS
