@@ -1,8 +1,6 @@
 pd: whole modulator held in power-down
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
-* The whole modulator runs with trapezoidal integration and the default tolerance, because
-* gear lost its step at clock edges and 1e-4 tripled the run time.
 * The integration settings of the other whole-modulator decks. With EN low and CLK stopped
 * nothing switches, so this run completes.
 .option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
