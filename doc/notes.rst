@@ -118,3 +118,12 @@ Whole-modulator simulation
   sequencer's 350 standard-cell transistors are about two thirds of the devices
   and their clock edges most of the time points. Without the sequencer the same
   deck runs 500 ns in 30 s.
+- One exploratory run of the track deck at tt, cut to 2.2 us, ran through with
+  trapezoidal integration, reltol 1e-4 and vntol 1e-5 in 31 CPU minutes
+  (schematic, outside the sign-off). Before the envelope starts, OUT held its
+  1.35 V target within 10.8 mV RMS and had entered the 20 mV band 530 ns after
+  EN. Over the first 0.6 us of the envelope the error was 78 mV RMS (102 mV in
+  the first 0.3 us, 43 mV in the next), the op-amp carried 25% of the load RMS
+  current, the efficiency was 62% and the buck switched at about 12 MHz. These
+  windows are not the bench's 2 to 6 us period, so they judge no row. The same
+  settings stopped the wake deck at 0.74 us and the quiescent deck at 0.29 us.
