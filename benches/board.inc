@@ -1,6 +1,12 @@
 * BOARD AROUND THE MODULATOR
 * Shared by the whole-modulator decks, which add ENV, EN, CLK and the PA load.
 
+* INTEGRATION
+* Trapezoidal with a 10 uV vntol, because the sequencer alone fails to converge at its
+* clock edges with the default 1 uV. With EN high the whole modulator still stops with a
+* timestep failure in its first microsecond, an open item in doc/notes.rst.
+.option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
+
 * SUPPLIES AND PACKAGE
 * The decks start from the zero state (uic), so the supplies ramp up at power-on,
 * VDDL last, and every latch comes up as it would on the board.

@@ -1,9 +1,6 @@
 pd: whole modulator held in power-down
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
-* The integration settings of the other whole-modulator decks. With EN low and CLK stopped
-* nothing switches, so this run completes.
-.option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
 
 * STIMULUS
 * EN stays low and CLK is stopped, so only leakage may flow.

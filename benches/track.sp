@@ -2,10 +2,6 @@ track: whole modulator on the 10 MHz envelope
 .include $ROOT/cells/etsm.spice
 .include $ROOT/tests/cases/envelope_10mhz.spice
 .include $ROOT/benches/board.inc
-* Trapezoidal integration with a 10 uV vntol, because the sequencer alone fails to converge
-* at its clock edges with the default 1 uV. The whole modulator still stops with a timestep
-* failure in its first microsecond, an open item in doc/notes.rst.
-.option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
 
 * STIMULUS
 Xenvelope target env_src envelope_10mhz
