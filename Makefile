@@ -3,6 +3,7 @@ export PDK_ROOT
 export TMPDIR ?= /tmp
 
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG = signoff/etsm.toml
 
 .PHONY: all seq cases sim unit test clean
@@ -10,7 +11,7 @@ CONFIG = signoff/etsm.toml
 all: seq
 
 # SEQUENCER ON KIT CELLS
-seq: build/seq/seq.spice
+seq: build/seq/seq.spice build/seq/seq.vvp
 
 build/seq/seq.json: rtl/seq.sv scripts/synth_seq.tcl
 	mkdir -p build/seq
@@ -19,11 +20,21 @@ build/seq/seq.json: rtl/seq.sv scripts/synth_seq.tcl
 build/seq/seq.spice: build/seq/seq.json scripts/json2spice.tcl
 	tclsh scripts/json2spice.tcl $< $(KIT_CELLS) seq $@
 
+# EVENT-DRIVEN IMAGE
+# Read by d_cosim in the whole-modulator decks. The netlist comes last, so it takes
+# the cells' timescale.
+build/seq/cells.v: scripts/icarus_cells.tcl $(KIT_VERILOG)/sg13g2_stdcell.v
+	mkdir -p build/seq
+	tclsh scripts/icarus_cells.tcl $(KIT_VERILOG)/sg13g2_stdcell.v $@
+
+build/seq/seq.vvp: build/seq/seq.json build/seq/cells.v
+	iverilog -g2012 -s seq -o $@ build/seq/cells.v $(KIT_VERILOG)/sg13g2_udp.v build/seq/seq_syn.v
+
 # ENVELOPE TARGETS
 # Committed; the unit tests check that they are what the generator writes.
 cases:
-	tclsh scripts/envelope.tcl 40 1 envelope_10mhz tests/cases/envelope_10mhz.spice
-	tclsh scripts/envelope.tcl 80 2 envelope_20mhz tests/cases/envelope_20mhz.spice
+	tclsh scripts/envelope.tcl 20 1 envelope_10mhz tests/cases/envelope_10mhz.spice
+	tclsh scripts/envelope.tcl 40 2 envelope_20mhz tests/cases/envelope_20mhz.spice
 
 # WHOLE MODULATOR AT THE TYPICAL CORNER
 sim: all

@@ -1,11 +1,7 @@
 * BOARD AROUND THE MODULATOR
-* Shared by the whole-modulator decks, which add ENV, EN, CLK and the PA load.
-
-* INTEGRATION
-* Trapezoidal with a 10 uV vntol, because the sequencer alone fails to converge at its
-* clock edges with the default 1 uV. With EN high the whole modulator still stops with a
-* timestep failure in its first microsecond, an open item in doc/notes.rst.
-.option num_threads=1 method=trap reltol=1e-3 vntol=1e-5
+* Shared by the whole-modulator decks, which add ENV, EN, CLK, the PA load and
+* vddl_start, the time at which VDDL starts to rise.
+.include $ROOT/benches/sequencer.inc
 
 * SUPPLIES AND PACKAGE
 * The decks start from the zero state (uic), so the supplies ramp up at power-on,
@@ -20,7 +16,7 @@ Lvss 0 vss_pin 0.3n
 Rvss vss_pin vss 20m
 Lpvss 0 pvss_pin 0.3n
 Rpvss pvss_pin pvss 20m
-Vvddl vddl_board 0 PWL(0 0 20n 0 40n {vddl})
+Vvddl vddl_board 0 PWL(0 0 {vddl_start} 0 {vddl_start + 20n} {vddl})
 Rvddl vddl_board vddl 1
 
 * THRESHOLD RESISTORS

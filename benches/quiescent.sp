@@ -1,6 +1,7 @@
 quiescent: whole modulator enabled with the load removed
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
+.param vddl_start=20n
 
 * STIMULUS
 Venv env_src 0 0.8
@@ -11,12 +12,13 @@ Vclk clk_src 0 PULSE(0 {vddl} 10n 0.5n 0.5n 12n 25n)
 * The PA is removed, so the node carries only the wiring to it.
 Rpa pa 0 1g
 
-.save i(vvdd) i(vpvdd) i(vvddl) v(vdd_board) v(pvdd_board) v(vddl_board) v(pa)
+.save i(vvdd) i(vpvdd) i(vvddl) v(vdd_board) v(pvdd_board) v(vddl_board) v(pa) v(sw)
 .tran 1n 3.5u uic
 
 .control
 set num_threads=1
 run
+write quiescent.raw
 
 * POWER FROM EVERY SUPPLY OVER 2 US AFTER WAKE
 let p_supply = -v(vdd_board) * i(vvdd) - v(pvdd_board) * i(vpvdd) - v(vddl_board) * i(vvddl)

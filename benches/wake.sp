@@ -1,6 +1,7 @@
 wake: whole modulator waking to a 1.6 V target
 .include $ROOT/cells/etsm.spice
 .include $ROOT/benches/board.inc
+.param vddl_start=20n
 
 * STIMULUS
 Venv env_src 0 0.8
@@ -11,12 +12,13 @@ Vclk clk_src 0 PULSE(0 {vddl} 10n 0.5n 0.5n 12n 25n)
 Rpa pa 0 20
 Cpa pa 0 100p
 
-.save v(pa)
-.tran 1n 2.6u uic
+.save v(pa) v(sw) v(vdd_board) v(xetsm.bias_on) v(xetsm.amp_on) v(xetsm.buck_on)
+.tran 1n 1.6u uic
 
 .control
 set num_threads=1
 run
+write wake.raw
 
 * LAST EXIT FROM THE 20 MV BAND
 * An output still outside the band at the end reports the length of the run.
@@ -29,6 +31,19 @@ else
   let t_wake_ns = (t_exit - 100e-9) * 1e9
 end
 let out_final_v = v(pa)[last]
-print t_wake_ns out_final_v
+
+* BUCK RELEASE AGAINST OUT
+* The op-amp must have lifted OUT to its target before the comparator may switch.
+let half = v(vdd_board)[last] / 2
+meas tran t_amp when v(xetsm.amp_on)=half rise=1
+meas tran t_buck when v(xetsm.buck_on)=half rise=1
+meas tran t_out_up when v(pa)=1.58 rise=1
+meas tran out_at_buck find v(pa) at=t_buck
+let t_amp_ns = (t_amp - 100e-9) * 1e9
+let t_buck_ns = (t_buck - 100e-9) * 1e9
+let t_out_up_ns = (t_out_up - 100e-9) * 1e9
+let buck_margin_ns = t_buck_ns - t_out_up_ns
+let out_at_buck_v = out_at_buck
+print t_wake_ns out_final_v t_amp_ns t_buck_ns t_out_up_ns buck_margin_ns out_at_buck_v
 .endc
 .end

@@ -1,7 +1,8 @@
 .subckt etsm VDD VSS PVDD PVSS VDDL EN CLK ENV ITHP ITHN OUT SW
 
 * SEQUENCER AND ENABLES
-Xseq CLK EN en_bias en_amp en_buck VDDL VSS seq
+* The bench picks the sequencer's view: event-driven in the whole-modulator decks.
+Xseq CLK EN en_bias en_amp en_buck VDDL VSS sequencer
 Xshift_bias en_bias bias_on bias_off VDDL VDD VSS lvlshift
 Xshift_amp en_amp amp_on amp_off VDDL VDD VSS lvlshift
 Xshift_buck en_buck buck_on buck_off VDDL VDD VSS lvlshift

@@ -94,8 +94,107 @@ bench or test that now covers it.
        ENV.
      - opamp bench offset with fixed-seed mismatch samples
 
-Of the covering benches, stab, startup, replica and pd run at their corners in
-the sign-off today. The whole-modulator transients (track, wake and quiescent)
-stop with a numerical failure in their first microsecond, so R1, R2, R6 and R8
-are not yet covered by a measured figure. The offset row of S2 is listed as open
-in signoff/pending.
+The first whole-modulator runs were then read as waveforms, which gave six
+more findings (T1 to T6), and a reading of the amended plan gave five (U1 to
+U5). They are listed the same way below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Power-up at tt with EN low, VDD ramped in 20 ns and VDDL 20 ns later.
+       The level shifters follow VDD up while VDDL is absent, the comparator
+       latches and the PMOS switch is on for about 10 ns, so SW rings to 4 V
+       and OUT rises to 2.2 V.
+     - high
+     - A VDDL-valid detector on the 3.3 V side holds every enable low while
+       VDDL is absent or falling.
+     - pd at every corner (OUT's peak under 100 mV); logic at every corner
+       (VDDL dropped with EN high)
+   * - T2
+     - Track at tt with the sequencer as 350 standard-cell transistors. The
+       run stops at the first buck edge, and the transient cannot finish in
+       CI at any corner.
+     - high
+     - The whole-modulator decks run the synthesised netlist event-driven
+       (d_cosim with Icarus) and integrate with gear at reltol 1e-4. The
+       envelope period is 2 us, so the track run is 3.5 us.
+     - track, wake and quiescent at every corner where their rows run, with
+       their CPU times in the design notes
+   * - T3
+     - Track at tt while the buck switches. PVDD rings about 150 mV and VDD
+       about 40 mV at a few hundred MHz after each edge, and two thirds of the
+       time points fall there.
+     - medium
+     - The PVDD loop is damped and the switch edges are cleaned up, before any
+       simulator setting is relaxed.
+     - track at tt, which prints PVDD's bounce
+   * - T4
+     - Wake at tt. The op-amp begins to lift OUT about 180 ns after its
+       enable and the buck follows 200 ns after it, so at ss_cold the
+       comparator can latch on a replica current that means nothing yet.
+     - medium
+     - The margin between the op-amp's release and the buck's is kept for the
+       slow corner.
+     - wake at every corner, which prints the buck's release against OUT
+   * - T5
+     - Stab at ss_cold. The operating point is reached only by the transient
+       fallback, so the loop gain may be read at another point.
+     - medium
+     - Each stab and replica point prints OUT's DC error and the op-amp's DC
+       current, and a point that misses by more than 10 mV or 2 mA fails the
+       bench.
+     - stab and replica at every corner
+   * - T6
+     - Track at tt. The error is 65.5 mV against 60 mV, mostly a 3.6 ns lag,
+       so the closed loop acts like a 44 MHz first-order lag.
+     - high
+     - The loop's unity-gain frequency is raised toward its 80 MHz floor at
+       ss_hot, with the phase margin kept at +-60 mA. The error keeps its
+       definition, and the bench prints the fitted lag and the residual beside
+       it.
+     - track at every corner; stab
+   * - U1
+     - A threshold mirror drawn at twice its ratio. The model moves with the
+       transistors, so no binding row fails, and the op-amp current reaches
+       only 33% against 35%.
+     - high
+     - A row of our own on the model-only bench holds the model's op-amp
+       current share under 35% at every corner, and the planted fault is a
+       slip of three times or more.
+     - modelrun (not built yet)
+   * - U2
+     - Wake at ff_hot, 3.6 V. With the offset at three sigma of the old 1.5 mV
+       budget the sum of ripple, gain error and offset is 23.9 mV against a
+       20 mV band.
+     - medium
+     - Offset budget 0.8 mV one sigma at ENV, ripple under 23 mV peak to
+       peak at 3.6 V, so the feed-forward must cancel at least 64%.
+     - offset row over 20 samples at tt and the wake run over 10 seeds (not
+       built yet)
+   * - U3
+     - The power-up protection and the logic on transistors are judged by no
+       row, and a bench that no row uses is not run.
+     - high
+     - Rows of our own hold OUT's peak in power-down under 100 mV and the
+       logic bench's error count at zero, at every corner.
+     - pd and logic at every corner
+   * - U4
+     - CI at the plan's budgets takes 35 to 45 minutes on 8 cores.
+     - medium
+     - The model bench's transistor run stops at 2.5 us and wake runs 1.6 us.
+       CI's time is stated as it is.
+     - the CPU times in the design notes
+   * - U5
+     - The replica ratio is never simulated at the corners, because its row's
+       20 samples run at tt only.
+     - low
+     - A row of our own holds the ratio error under 15% at every corner,
+       without samples.
+     - replica at every corner

@@ -7,12 +7,12 @@ proc fail {message} {
 }
 
 # TARGET
-# Sum of TONES cosines at k / 4 us, 0.45 V RMS about 1.6 V, clipped to 0.5 to 2.5 V.
+# Sum of TONES cosines at k / 2 us, 0.45 V RMS about 1.6 V, clipped to 0.5 to 2.5 V.
 proc target {time tones amplitude phases} {
     set pi [expr {acos(-1.0)}]
     set value 1.6
     for {set k 1} {$k <= $tones} {incr k} {
-        set value [expr {$value + $amplitude * cos(2.0 * $pi * $k * $time / 4e-6 + [lindex $phases [expr {$k - 1}]])}]
+        set value [expr {$value + $amplitude * cos(2.0 * $pi * $k * $time / 2e-6 + [lindex $phases [expr {$k - 1}]])}]
     }
     return [expr {min(2.5, max(0.5, $value))}]
 }
@@ -36,14 +36,14 @@ proc pwl_source {name node values step scale} {
     return [join $lines "\n"]
 }
 
-# The target holds its 1.5 us value until the envelope starts at 1.5 us, and ends at 6 us.
+# The target holds its 1.0 us value until the envelope starts at 1.0 us, and ends at 3.5 us.
 proc write_case {tones seed name path} {
     set amplitude [expr {0.45 * sqrt(2.0 / $tones)}]
     set phases [phases $tones $seed]
     set step 1e-9
     set values {}
-    for {set index 0} {$index <= 6000} {incr index} {
-        set time [expr {max(1.5e-6, $index * $step)}]
+    for {set index 0} {$index <= 3500} {incr index} {
+        set time [expr {max(1.0e-6, $index * $step)}]
         lappend values [target $time $tones $amplitude $phases]
     }
     set channel [open $path w]

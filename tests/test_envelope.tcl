@@ -19,25 +19,26 @@ proc statistics {values} {
     return [list $mean [expr {sqrt($square / [llength $values])}]]
 }
 
-# One tone has a known answer: 1.6 V plus 0.636 V at 250 kHz, unclipped.
+# One tone has a known answer: 1.6 V plus 0.636 V at 500 kHz, unclipped.
 lassign [run_tool tclsh scripts/envelope.tcl 1 1 one_tone $scratch/one_tone.spice] status text
 check envelope_one_tone_runs [expr {$status == 0}] $text
 set values [pwl_values $scratch/one_tone.spice Vtarget]
-check envelope_length [expr {[llength $values] == 6001}] [llength $values]
-lassign [statistics [lrange $values 2000 5999]] mean rms
+check envelope_length [expr {[llength $values] == 3501}] [llength $values]
+lassign [statistics [lrange $values 1500 3499]] mean rms
 check envelope_one_tone_mean [expr {abs($mean - 1.6) < 0.002}] $mean
 check envelope_one_tone_rms [expr {abs($rms - 0.45) < 0.005}] $rms
-check envelope_one_tone_period [expr {abs([lindex $values 2000] - [lindex $values 6000]) < 1e-4}]
+check envelope_one_tone_period [expr {abs([lindex $values 1500] - [lindex $values 3500]) < 1e-4}]
+check envelope_one_tone_half_period [expr {abs([lindex $values 1500] + [lindex $values 2500] - 3.2) < 1e-4 && abs([lindex $values 1500] - [lindex $values 2500]) > 0.1}]
 set halves [pwl_values $scratch/one_tone.spice Vhalf]
-check envelope_half_scale [expr {abs([lindex $halves 3000] * 2 - [lindex $values 3000]) < 1e-4}]
-check envelope_holds_before_start [expr {[lindex $values 0] == [lindex $values 1500]}]
+check envelope_half_scale [expr {abs([lindex $halves 2000] * 2 - [lindex $values 2000]) < 1e-4}]
+check envelope_holds_before_start [expr {[lindex $values 0] == [lindex $values 1000] && [lindex $values 1000] != [lindex $values 1100]}]
 
 # The committed cases are what the generator writes.
-foreach {tones seed name} {40 1 envelope_10mhz 80 2 envelope_20mhz} {
+foreach {tones seed name} {20 1 envelope_10mhz 40 2 envelope_20mhz} {
     lassign [run_tool tclsh scripts/envelope.tcl $tones $seed $name $scratch/$name.spice] status text
     check envelope_${name}_committed [expr {$status == 0 && [read_file $scratch/$name.spice] eq [read_file tests/cases/$name.spice]}]
     set values [pwl_values tests/cases/$name.spice Vtarget]
-    lassign [statistics [lrange $values 2000 5999]] mean rms
+    lassign [statistics [lrange $values 1500 3499]] mean rms
     check envelope_${name}_level [expr {abs($mean - 1.6) < 0.02 && $rms > 0.40 && $rms < 0.46}] "$mean $rms"
     set low 9
     set high -9
