@@ -14,7 +14,7 @@ VENB enableb 0 0
 RENB enableb enb 1k
 
 * TARGET THROUGH 50 OHM
-VENV envsource 0 pwl(0 0.8 10u 0.8)
+VENV envsource 0 dc 0.8 ac 0 pwl(0 0.8 10u 0.8)
 RENV envsource env 50
 
 * DUT WITH PA LOAD AND INDUCTOR
@@ -31,7 +31,7 @@ RBUCK coil out 3.14
 * feed-forward capacitor only completes the upper divider arm and nothing is injected.
 XFED env outfed outfed swnode isensefed ibfed en enb vddpair 0 opamp
 XPLAIN env outplain outplain outplain isenseplain ibplain en enb vddpair 0 opamp
-VSWITCH swsource 0 pwl(0 {vswitch} 299n {vswitch} 300n 0 301n {vdd} {301n+plateau} {vdd}
+VSWITCH swsource 0 dc {vswitch} pwl(0 {vswitch} 299n {vswitch} 300n 0 301n {vdd} {301n+plateau} {vdd}
 + {302n+plateau} 0 {300n+period} 0) r=300n
 RSWITCH swsource swnode 0.5
 LFED swnode coilfed 1u
@@ -58,6 +58,53 @@ RCONVEYORPLAIN conveyorplain isenseplain 10
 
 .control
 set num_threads=1
+
+* CLOSED-LOOP LAG
+* ENV to OUT with the PA load and the inductor, at zero op-amp current and OUT at 0.5, 1.6
+* and 2.5 V. The lag is the phase delay, and the bandwidth is taken against the gain at 100 kHz.
+set worst_lag5 = 0
+set worst_lag10 = 0
+set worst_bw = 1e6
+alter @VENV[acmag] = 1
+foreach venv 0.25 0.8 1.25
+  let vout = 2*$venv
+  let vsw = vout*(1 + 3.14/20)
+  alter VENV dc = $venv
+  alter VSW dc = $&vsw
+  alter VSWITCH dc = $&vsw
+  ac lin 3 5meg 15meg
+  let lag = -cph(v(out)/v(env))/(2*pi*real(frequency))*1e9
+  let lag5 = real(lag[0])
+  let lag10 = real(lag[1])
+  set lag5_ns = $&lag5
+  set lag10_ns = $&lag10
+  if lag5 > $worst_lag5
+    set worst_lag5 = $&lag5
+  end
+  if lag10 > $worst_lag10
+    set worst_lag10 = $&lag10
+  end
+
+  ac dec 50 100k 1g
+  let gain = mag(v(out)/v(env))
+  let gain_low = gain[0]
+  let f3 = 0
+  meas ac f3 when gain=gain_low/sqrt(2) fall=1
+  let bw = f3/1e6
+  echo "out $&vout V: lag $lag5_ns ns at 5 MHz, $lag10_ns ns at 10 MHz, bandwidth $&bw MHz, low-frequency gain $&gain_low"
+  if bw < $worst_bw
+    set worst_bw = $&bw
+  end
+  destroy all
+end
+let lag_5mhz_ns = $worst_lag5
+let lag_10mhz_ns = $worst_lag10
+let bw_3db_mhz = $worst_bw
+print lag_5mhz_ns lag_10mhz_ns bw_3db_mhz
+alter @VENV[acmag] = 0
+alter VENV dc = 0.8
+alter VSW dc = 1.8512
+alter VSWITCH dc = 1.8912
 
 * QUIESCENT, OFFSET AND RIPPLE
 tran 0.2n 2u

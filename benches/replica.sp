@@ -31,6 +31,7 @@ Vsw sw 0 1.6
 .control
 set num_threads=1
 let worst = 0
+set misses = 0
 foreach vout 0.5 1.6 2.5
   foreach iout 15e-3 -15e-3
     let venv = $vout / 2
@@ -39,6 +40,19 @@ foreach vout 0.5 1.6 2.5
     alter vsw dc = $vout
     alter iforce dc = iforce
     op
+
+    * OPERATING POINT CHECK
+    * The op-amp current includes its own divider, 0.1 to 0.5 mA, which the replica sees too.
+    let out_error_mv = 1000*(v(node) - $vout)
+    let iop_ma = 1000*i(vout)
+    let iop_miss_ma = iop_ma - 1000*$iout
+    echo "point out=$vout iout=$iout out_error_mv=$&out_error_mv iop_ma=$&iop_ma"
+    if abs(out_error_mv) > 10 | abs(iop_miss_ma) > 2
+      echo "operating point missed at out=$vout iout=$iout"
+      let count = $misses + 1
+      set misses = $&count
+    end
+
     let ratio_error = abs(100 * i(vsense) / i(vout) - 1)
     if ratio_error > worst
       let worst = ratio_error
@@ -46,7 +60,13 @@ foreach vout 0.5 1.6 2.5
     echo "point out=$vout iout=$iout ratio_error=$&ratio_error"
   end
 end
-let ratio_err_pct = 100 * worst
-print ratio_err_pct
+
+* A point off its operating point withholds the figure, so the row fails.
+if $misses > 0
+  echo "$misses operating points missed, no ratio figure"
+else
+  let ratio_err_pct = 100 * worst
+  print ratio_err_pct
+end
 .endc
 .end

@@ -10,11 +10,15 @@ VENB enb 0 0
 VENV envsource 0 dc 0.8
 RENV envsource env 50
 
-XDUT env out sense sw isense ib en enb vdd 0 opamp
+XDUT env amp sense sw isense ib en enb vdd 0 opamp
 
 * TIAN PROBE
-VPROBE out sense dc 0 ac 0
-IPROBE 0 out dc 0 ac 0
+VPROBE amp sense dc 0 ac 0
+IPROBE 0 amp dc 0 ac 0
+
+* OP-AMP CURRENT
+* Measured between the OUT pin and the PA node, so the divider current is not counted.
+VAMP amp out 0
 
 * PA LOAD
 RLOAD out 0 20
@@ -38,6 +42,7 @@ Xcomp isense out ithp ithn ib_comp q qb en enb vdd 0 hyscomp
 set num_threads=1
 set worst_ugb = 1e6
 set worst_pm = 360
+set misses = 0
 
 foreach venv 0.25 0.8 1.25
   foreach iop -0.06 0 0.06
@@ -46,6 +51,23 @@ foreach venv 0.25 0.8 1.25
     alter VENV dc = $venv
     alter VSW dc = $&vsw
 
+    * OPERATING POINT CHECK
+    * A failed operating point falls back to a transient one, which can leave the loop
+    * elsewhere, so OUT and the op-amp current are checked before the loop is read.
+    alter @VPROBE[acmag] = 0
+    alter @IPROBE[acmag] = 0
+    op
+    let out_error_mv = 1000*(v(out) - vout)
+    let iop_ma = 1000*i(VAMP)
+    let iop_miss_ma = iop_ma - 1000*$iop
+    echo "point out $&vout V, op-amp current $iop A: out error $&out_error_mv mV, op-amp current $&iop_ma mA"
+    if abs(out_error_mv) > 10 | abs(iop_miss_ma) > 2
+      echo "operating point missed at out $&vout V, op-amp current $iop A"
+      let count = $misses + 1
+      set misses = $&count
+    end
+
+    * LOOP GAIN
     alter @VPROBE[acmag] = 1
     alter @IPROBE[acmag] = 0
     ac dec 40 10k 3g
@@ -55,8 +77,8 @@ foreach venv 0.25 0.8 1.25
 
     let ip11 = ac1.i(VPROBE)
     let ip12 = ac2.i(VPROBE)
-    let vp1 = ac1.v(out)
-    let vp2 = ac2.v(out)
+    let vp1 = ac1.v(amp)
+    let vp2 = ac2.v(amp)
     let loop = -1/(1 - 1/(2*(ip11*vp2 - vp1*ip12) + vp1 + ip12))
     let loopdb = db(loop)
     let loopph = 180/pi*cph(loop)
@@ -79,9 +101,14 @@ foreach venv 0.25 0.8 1.25
   end
 end
 
-let ugb_mhz = $worst_ugb
-let pm_deg = $worst_pm
-print ugb_mhz
-print pm_deg
+* A point off its operating point withholds both figures, so the rows fail.
+if $misses > 0
+  echo "$misses operating points missed, no loop figures"
+else
+  let ugb_mhz = $worst_ugb
+  let pm_deg = $worst_pm
+  print ugb_mhz
+  print pm_deg
+end
 .endc
 .end

@@ -10,15 +10,15 @@ XMBP pbias nbias vss vss sg13_hv_nmos w=200u l=2u ng=10         ; 200 uA for the
 XMBQ pbias pbias vdd vdd sg13_hv_pmos w=200u l=2u ng=10
 XMB1 tail pbias vdd vdd sg13_hv_pmos w=2100u l=2u ng=105       ; 2.1 mA tail, gm1 sets the loop bandwidth
 XMB4 pcas nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
-XMB5 pcas pcas vdd vdd sg13_hv_pmos w=8u l=1.6u ng=1            ; holds top1 and top2 near vdd - 0.25 V
+XMB5 pcas pcas vdd vdd sg13_hv_pmos w=5u l=1.6u ng=1            ; keeps XM7 and XM8 saturated at ss_hot
 XMB6 ncas pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XMB7 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1              ; holds the folding nodes near 0.3 V
 
 * CLASS-AB BIAS STACKS
-XMB8 pstack pstack vdd vdd sg13_hv_pmos w=10u l=0.4u ng=1      ; 4.8 mA idle in the output stage
+XMB8 pstack pstack vdd vdd sg13_hv_pmos w=13u l=0.4u ng=1      ; about 5 mA idle in the output stage at tt
 XMB9 pab pab pstack pstack sg13_hv_pmos w=2.35u l=0.4u ng=1    ; current density of XM11
 XMB10 pab nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
-XMB11 nstack nstack vss vss sg13_hv_nmos w=2.6u l=0.45u ng=1   ; same idle in the output NMOS
+XMB11 nstack nstack vss vss sg13_hv_nmos w=3.38u l=0.45u ng=1  ; same idle in the output NMOS
 XMB12 nab nab nstack vss sg13_hv_nmos w=1.18u l=0.45u ng=1     ; current density of XM12
 XMB13 nab pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 
@@ -35,8 +35,8 @@ XM2C fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
 XM2D fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
 
 * FOLDING SINKS AND CASCODES
-XM3 fold1 nbias vss vss sg13_hv_nmos w=1300u l=2u ng=65        ; tail/2 plus 170 uA for the output branch
-XM4 fold2 nbias vss vss sg13_hv_nmos w=1300u l=2u ng=65
+XM3 fold1 nbias vss vss sg13_hv_nmos w=1460u l=2u ng=73        ; tail/2 plus 0.3 mA for the output branch
+XM4 fold2 nbias vss vss sg13_hv_nmos w=1460u l=2u ng=73
 XM5 gn ncas fold1 vss sg13_hv_nmos w=200u l=0.45u ng=10        ; wide to keep the folding pole high
 XM6 mirror ncas fold2 vss sg13_hv_nmos w=200u l=0.45u ng=10
 
@@ -47,18 +47,18 @@ XM9 gp pcas top1 vdd sg13_hv_pmos w=300u l=0.4u ng=10
 XM10 mirror pcas top2 vdd sg13_hv_pmos w=300u l=0.4u ng=10
 
 * FLOATING CLASS-AB CONTROL
-XM11 gn pab gp gp sg13_hv_pmos w=20u l=0.4u ng=4
-XM12 gp nab gn vss sg13_hv_nmos w=10u l=0.45u ng=2
-XCAB gp gn cap_cmim w=90u l=90u                                 ; 12 pF ties the two gates at high frequency
+XM11 gn pab gp gp sg13_hv_pmos w=40u l=0.4u ng=8               ; current density of XMB9
+XM12 gp nab gn vss sg13_hv_nmos w=20u l=0.45u ng=4
+XCAB gp gn cap_cmim w=130u l=130u                               ; 25 pF ties the two gates at high frequency
 
 * OUTPUT STAGE
 XMPO out gp vdd vdd sg13_hv_pmos w=5000u l=0.4u ng=100         ; 60 mA at 0.5 V across it at ss
 XMNO out gn vss vss sg13_hv_nmos w=1300u l=0.45u ng=100        ; 60 mA at 0.5 V across it at ss
 
 * MILLER COMPENSATION
-XCCP millerp gp cap_cmim w=50u l=50u                            ; 3.8 pF
-XRZP out millerp vss rppd w=10u l=20u                          ; zero near the load pole
-XCCN millern gn cap_cmim w=38u l=38u                            ; 2.2 pF
+XCCP millerp gp cap_cmim w=48u l=48u                            ; 3.5 pF
+XRZP out millerp vss rppd w=10u l=16u                          ; zero near the load pole
+XCCN millern gn cap_cmim w=36u l=36u                            ; 2.0 pF
 XRZN out millern vss rppd w=10u l=20u
 
 * REPLICA AT 1:100
@@ -68,9 +68,10 @@ XMNR isense gn vss vss sg13_hv_nmos w=13u l=0.45u ng=1          ; one finger of 
 * GAIN-2 DIVIDER AND RIPPLE FEED-FORWARD
 XRUP sense fb vss rppd w=10u l=100u                            ; wide for a matched ratio
 XRDN fb vss vss rppd w=10u l=100u
-* The upper arm is the lower arm plus the input-pair capacitance (about 2.6 pF) less XCFF,
-* so the gain stays 2 at every frequency when SW equals OUT.
-XCUP sense fb cap_cmim w=74.7u l=74.7u
+* The upper arm is the lower arm plus the input pair's effective capacitance less XCFF, so the
+* gain stays 2 at every frequency when SW equals OUT. The pair presents about 0.9 pF, not its
+* 2.9 pF of gate capacitance, because the tail follows the input in closed loop.
+XCUP sense fb cap_cmim w=67u l=67u
 XCDN fb vss cap_cmim w=63u l=63u
 XCFF sw fb cap_cmim w=10u l=10u                                 ; 150 fF, best ripple cancellation at tt
 
