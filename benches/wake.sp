@@ -35,9 +35,9 @@ let out_final_v = v(pa)[last]
 * BUCK RELEASE AGAINST OUT
 * The op-amp must have lifted OUT to its target before the comparator may switch.
 let half = v(vdd_board)[last] / 2
-meas tran t_amp when v(xetsm.amp_on)=half rise=1
-meas tran t_buck when v(xetsm.buck_on)=half rise=1
-meas tran t_out_up when v(pa)=1.58 rise=1
+meas tran t_amp when v(xetsm.amp_on)=half rise=1 td=100n
+meas tran t_buck when v(xetsm.buck_on)=half rise=1 td=100n
+meas tran t_out_up when v(pa)=1.58 rise=1 td=100n
 meas tran out_at_buck find v(pa) at=t_buck
 let t_amp_ns = (t_amp - 100e-9) * 1e9
 let t_buck_ns = (t_buck - 100e-9) * 1e9
