@@ -1,4 +1,4 @@
-.subckt lvlshift in out outb vddl vdd vss
+.subckt lvlshift in out outb valid validb vddl vdd vss
 
 * INPUT INVERTER
 XPI inb in vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1
@@ -12,14 +12,19 @@ XNR rstb inb vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 XPS setb rstb vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 XPR rstb setb vdd vdd sg13_hv_pmos w=0.6u l=0.4u ng=1
 
-* Clamps rstb to in while setb is high. With VDDL absent this holds the output
-* low and makes the latch power up in that state. It carries no static current.
-* Note that the latch keeps out high if VDDL is removed while in is high.
-XNH rstb setb in vss sg13_hv_nmos w=0.3u l=8u ng=1   ; weak, so it never loads the logic output driving in
+* RESET WITHOUT VDDL
+* Holds the latch low while VDDL is invalid, so it is already in the off state
+* when valid rises and cannot pass a stale high.
+XNC rstb validb vss vss sg13_hv_nmos w=1u l=0.45u ng=1             ; outdraws XPR with a full 3.3 V gate
 
-* OUTPUT BUFFERS
-XPO out setb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-XNO out setb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XPB outb rstb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
-XNB outb rstb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* OUTPUT GATES
+* out = not (setb or validb), outb = not (rstb and valid)
+XPO1 outp validb vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1             ; stacked pair at twice the width
+XPO2 out setb outp vdd sg13_hv_pmos w=4u l=0.4u ng=1
+XNO1 out setb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XNO2 out validb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XPB1 outb rstb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+XPB2 outb valid vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
+XNB1 outb rstb stack vss sg13_hv_nmos w=2u l=0.45u ng=1            ; stacked pair at twice the width
+XNB2 stack valid vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 .ends lvlshift
