@@ -14,9 +14,9 @@ XPH sense valid vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1             ; hysteresis, 
 * OUTPUTS
 * The first inverter is skewed low and valid has a capacitor to VSS, so on a
 * fast VDD ramp valid stays low while sense is still catching up with VDD.
-XPV valid sense vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1
-XNV valid sense vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XPV valid sense vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1             ; weak, valid rises slowly
+XNV valid sense vss vss sg13_hv_nmos w=2u l=0.45u ng=1            ; strong, trips low on sense
 XCV valid vss cap_cmim w=6u l=6u                                  ; about 55 fF
 XPB validb valid vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1            ; drives the three shifters
-XNB validb valid vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+XNB validb valid vss vss sg13_hv_nmos w=2u l=0.45u ng=1            ; balanced against XPB
 .ends vddlvalid
