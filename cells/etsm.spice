@@ -3,9 +3,10 @@
 * SEQUENCER AND ENABLES
 * The bench picks the sequencer's view: event-driven in the whole-modulator decks.
 Xseq CLK EN en_bias en_amp en_buck VDDL VSS sequencer
-Xshift_bias en_bias bias_on bias_off VDDL VDD VSS lvlshift
-Xshift_amp en_amp amp_on amp_off VDDL VDD VSS lvlshift
-Xshift_buck en_buck buck_on buck_off VDDL VDD VSS lvlshift
+Xvalid VDDL vddl_valid vddl_validb VDD VSS vddlvalid
+Xshift_bias en_bias bias_on bias_off vddl_valid vddl_validb VDDL VDD VSS lvlshift
+Xshift_amp en_amp amp_on amp_off vddl_valid vddl_validb VDDL VDD VSS lvlshift
+Xshift_buck en_buck buck_on buck_off vddl_valid vddl_validb VDDL VDD VSS lvlshift
 
 * BIAS
 Xbias bias_on bias_off ib_amp ib_comp ib_zcd VDD VSS bias
@@ -34,6 +35,11 @@ Xwire_zero zero VSS cparasitic c=45f
 Xwire_bias_on bias_on VSS cparasitic c=30f
 Xwire_amp_on amp_on VSS cparasitic c=60f
 Xwire_buck_on buck_on VSS cparasitic c=60f
+Xwire_bias_off bias_off VSS cparasitic c=30f
+Xwire_amp_off amp_off VSS cparasitic c=60f
+Xwire_buck_off buck_off VSS cparasitic c=60f
+Xwire_vddl_valid vddl_valid VSS cparasitic c=20f
+Xwire_vddl_validb vddl_validb VSS cparasitic c=20f
 Xwire_ib_amp ib_amp VSS cparasitic c=30f
 Xwire_ib_comp ib_comp VSS cparasitic c=30f
 Xwire_ib_zcd ib_zcd VSS cparasitic c=30f
