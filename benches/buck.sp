@@ -1,5 +1,7 @@
 buck: dead-time generator, gate drivers and power stage switching the inductor
-.option num_threads=1
+* Gear at reltol 1e-4 as in the whole-modulator decks, so the time points
+* counted here are the ones those decks will spend on the buck edges.
+.option num_threads=1 method=gear reltol=1e-4
 
 * SUPPLIES AND PACKAGE
 Vpvdd pvdd_board 0 {vdd}
@@ -22,6 +24,7 @@ Xdead q zero en pg ng pdrv ndrv pvdd pvss deadtime
 Xdrive_p pdrv pg pvdd pvss gatedrv
 Xdrive_n ndrv ng pvdd pvss gatedrv
 Xpower pg ng sw pvdd pvss powerstage
+Xdecap pvdd pvss decap
 * wire estimates, about 300 um from the drivers to the switch gates and back to the sense
 XWP pg pvss cparasitic c=60f
 XWN ng pvss cparasitic c=60f
@@ -49,9 +52,8 @@ Rgate_n rail_n gate_n 1k
 Xpower_n rail_n gate_n sw_n rail_n 0 powerstage
 Iload_n rail_n sw_n 125m
 
-.save v(pg) v(ng) v(sw) v(pvdd_board) v(rail_p) v(sw_p) v(sw_n) i(Vpvdd) i(Vload)
-* A 10 ps step limit avoids a timestep failure on the switch edges at ss_hot.
-.tran 10p 600n
+.save v(pg) v(ng) v(sw) v(sw_pkg) v(pvdd) v(pvss) v(pvdd_board) v(rail_p) v(sw_p) v(sw_n) i(Vpvdd) i(Vload)
+.tran 1n 600n
 
 .control
 set num_threads=1
@@ -108,6 +110,49 @@ meas tran ipvdd_avg avg ipvdd from=475n to=600n
 meas tran iload_avg avg i(Vload) from=475n to=600n
 let ipvdd_ma = ipvdd_avg * 1e3
 let iload_ma = iload_avg * 1e3
-print dead_min_ns dead_max_ns edge_ns ron_p_ohm ron_n_ohm ipvdd_ma iload_ma
+
+* STAGE LOSS
+* Supply power less the power that leaves through the SW pin, over four periods.
+let p_out = v(sw_pkg) * i(Vload)
+meas tran p_out_avg avg p_out from=350n to=600n
+meas tran ipvdd_4 avg ipvdd from=350n to=600n
+let loss_mw = (vsupply * ipvdd_4 - p_out_avg) * 1e3
+
+* SUPPLY BOUNCE
+let vrail = v(pvdd) - v(pvss)
+meas tran vrail_max max vrail from=350n to=600n
+meas tran vrail_min min vrail from=350n to=600n
+let pvdd_bounce_mv = (vrail_max - vrail_min) * 1e3
+
+* SUPPLY SETTLING
+* Last time after each switch edge that the rail is more than 20 mV from
+* its level 10 to 15 ns later.
+let v_mid = 0.5 * vsupply
+meas tran t_sw_rise when v(sw)=$&v_mid rise=1 td=400n
+meas tran t_sw_fall when v(sw)=$&v_mid fall=1 td=400n
+let rise_end = t_sw_rise + 10n
+let rise_stop = t_sw_rise + 15n
+let fall_end = t_sw_fall + 10n
+let fall_stop = t_sw_fall + 15n
+meas tran vrail_after_rise avg vrail from=$&rise_end to=$&rise_stop
+meas tran vrail_after_fall avg vrail from=$&fall_end to=$&fall_stop
+let rise_window = (time ge t_sw_rise) and (time le rise_end)
+let fall_window = (time ge t_sw_fall) and (time le fall_end)
+let rise_off = abs(vrail - vrail_after_rise) gt 0.02
+let fall_off = abs(vrail - vrail_after_fall) gt 0.02
+let settle_rise = vecmax(rise_window * rise_off * (time - t_sw_rise))
+let settle_fall = vecmax(fall_window * fall_off * (time - t_sw_fall))
+let pvdd_settle_ns = settle_rise * 1e9
+if settle_fall > settle_rise
+  let pvdd_settle_ns = settle_fall * 1e9
+end
+
+* TIME POINTS
+* Accepted points over the last four switching periods.
+let cycle_window = (time ge 350n) and (time le 600n)
+let points_per_cycle = mean(cycle_window) * length(cycle_window) / 4
+
+print dead_min_ns dead_max_ns edge_ns ron_p_ohm ron_n_ohm ipvdd_ma iload_ma loss_mw
+print pvdd_bounce_mv pvdd_settle_ns points_per_cycle
 .endc
 .end
