@@ -37,9 +37,10 @@ Op-amp
   gates together, and each Miller capacitor has a series resistor.
 - Narrowing the class-AB bias stacks raised the idle current instead of lowering
   it, because the idle follows ib times W(out) / W(stack). They were widened again.
-- The divider was first compensated without the input pair's 1.6 to 2.6 pF, which
-  pulled the high-frequency feedback factor to 0.47. The upper-arm capacitor now
-  carries that capacitance, less the feed-forward capacitor.
+- The divider was first compensated without the input pair's capacitance, which
+  pulled the high-frequency feedback factor to 0.47. The upper-arm capacitor was
+  then given the pair's 2.6 pF of gate capacitance, less the feed-forward
+  capacitor, which overcorrected it (see the whole-modulator figures below).
 - The offset was 2.6 mV one sigma. The kit's mismatch model draws a length error
   for each instance whatever its width, so the pair now uses L = 0.6 um and four
   instances a side (the common-centroid quadrants). A scratch run of 20 fixed-seed
@@ -111,7 +112,8 @@ Whole-modulator simulation
   1 Gohm shunt on every node, with gmin 1e-9 and with itl4 50. In the whole
   modulator none of these settings passed both the clock edges and the first
   buck edges, except backward Euler (gear, maxord 1), which ran 0.8 us of the
-  track deck without a failure but at about 30 ns a minute. This is still open.
+  track deck without a failure but at about 30 ns a minute. The clock-edge
+  failures went with the event-driven sequencer below.
 - The whole-modulator transient runs at about 100 ns a minute while the
   sequencer counts and about 250 ns a minute after its clock is gated, so a full
   track run would take some 25 minutes against the 6 minutes planned. The
@@ -127,3 +129,74 @@ Whole-modulator simulation
   current, the efficiency was 62% and the buck switched at about 12 MHz. These
   windows are not the bench's 2 to 6 us period, so they judge no row. The same
   settings stopped the wake deck at 0.74 us and the quiescent deck at 0.29 us.
+
+Event-driven sequencer
+----------------------
+
+- The whole-modulator decks now run the synthesised sequencer in Icarus through
+  d_cosim, and each enable leaves through a kit buffer cell on transistors. The
+  first runs gave X on all three enables one clock edge after EN rose. The input
+  bridge passed an unknown level while CLK was between its two thresholds, and
+  the flops took it. One threshold at half VDDL cured it.
+- Icarus rejects the kit's cell Verilog, whose timing blocks use 'ifnone' edge
+  paths. The build writes a copy without the timing blocks, where each cell
+  reads its own inputs in place of the delayed copies that the timing checks
+  drove.
+- ngspice cuts trtol to 1 wherever XSPICE devices stand. The track deck at tt
+  took 8.2 CPU minutes that way and 5.0 with xtrtol 7, and the figures agreed to
+  0.01 mV. At 7 the wake deck stopped at ss_cold 950 ns into the run, in a quiet
+  part of a PMOS phase, and an earlier track deck stopped at 205 ns. xtrtol 4
+  ran every whole-modulator deck through at every corner, at about 17% more time
+  points than 7.
+
+Power-up and VDDL
+-----------------
+
+- With VDD ramped in 20 ns and VDDL 20 ns later, the level shifters' outputs
+  followed VDD while VDDL was absent, the comparator latched and the PMOS switch
+  turned on with EN low. A VDDL-valid detector now holds all three shifters off
+  (out low, outb high) and resets their latches while VDDL is absent, rising or
+  falling. A falling VDDL can only turn devices off, so the detector needs a
+  standing pull-up against its sense device. That weak PMOS chain draws 21 to
+  63 nA over the corners with VDDL present, against none in the plan.
+- The first detector saw VDDL fall only after 2.6 us at tt. A 55 fF capacitor on
+  its sense node was far too much for the tens of nA that charge it. The
+  capacitor now sits on the valid output, and the first inverter is skewed low.
+- On a 5 ns VDD ramp the valid output reached 1.5 V with VDDL absent, because a
+  balanced first inverter pulled it up while the sense node lagged VDD. A weak
+  pull-up and the capacitor hold it under 0.35 V.
+- With the enables held off, OUT still rose to 2.9 V at tt in the pd bench,
+  about 30 ns into the ramp. The op-amp's output PMOS gate lagged VDD by a volt,
+  because its 4 um power-down pull-up could not charge the 25 pF class-AB
+  capacitor and the gate in 20 ns. A ten times wider pull-up still left 170 mV,
+  because the enable itself floats up to 0.7 V while VDD is under 1.3 V and the
+  shifter's logic cannot act. A 1 mm pull-up made it worse (440 mV), since its
+  own gate coupled the floating enable into the output gate. The gate is now
+  also held by a 400 um PMOS driven through a 20 kohm, 1 pF filter from the
+  enable, which stays near 0 V through the ramp. OUT's peak is 56 to 71 mV
+  (tt, ss_cold, ff_hot).
+- The logic bench stopped with 'timestep too small' 0.15 ns into input edges
+  under gear, with VDDL fed through 1 ohm and with or without 20 pF on it. It runs
+  with trapezoidal integration and VDDL straight from its source.
+
+Whole-modulator figures at tt
+-----------------------------
+
+- The divider was compensated for 2.6 pF at the input pair, but in closed loop
+  the tail follows the input and the pair presents about 0.9 pF. The feedback
+  factor rose to 0.55 above 10 MHz, which lifted the stab bench's loop gain by
+  about 10% and cost 2.4 ns of lag from ENV to OUT. With the upper capacitor
+  corrected the tracking error at tt fell from 60.2 to 42.0 mV and the fitted
+  lag from 3.57 to 2.42 ns, while the stab bench's worst UGB fell from 65.6 to
+  55.6 MHz.
+- The buck bench stopped at ss_cold and ss_hot once its 10 ps step limit was
+  removed. SW fell at about 20 V/ns into the NMOS switch's reverse conduction,
+  which lags by about 0.25 ns in this model, and undershot to -1.9 V. A 10.8 pF
+  capacitor from PVDD to SW and a slower gate-driven SW fall cured it.
+- The 112 pF in the power stage rang undamped against the package. A 6 ohm
+  series resistor, with the damped decoupling cell beside it, brings the loop to
+  about 1.8 ohm, and the supply settles within 1.4 to 2.2 ns of an edge instead
+  of 6 ns. Damping the decoupling cell instead raised VDD's ripple from 15 to
+  24 mV. The buck chain now takes about 1.4 times fewer time points a cycle.
+- The wake row fails at every corner. At tt OUT's ripple runs from 1.578 to
+  1.615 V, 37 mV peak to peak, so it leaves the 20 mV band on every cycle.
