@@ -1,17 +1,39 @@
-Op-amp block figures: quiescent and power-down current, offset, large-signal step, ripple feed-forward
+Op-amp block figures: quiescent and power-down current, offset, lag, large-signal step, ripple feed-forward, wake
 .option num_threads=1
 .param vswdc = 1.8512
 .param period = 62.5n
 .param vswitch = {vswdc + 0.04}
 .param plateau = {period*vswitch/vdd - 1n}
+.param twake = 300n
 
 * SUPPLIES AND ENABLES
+* Each op-amp copy has its own supply, so VDD counts the DUT alone.
 VDD vdd 0 {vdd}
 VDDPAIR vddpair 0 {vdd}
+VDDWAKE vddwake 0 {vdd}
+VDDBIAS vddbias 0 {vdd}
 VEN enable 0 {vdd}
 REN enable en 1k
 VENB enableb 0 0
 RENB enableb enb 1k
+
+* BIAS
+* One bias cell for each copy, enabled from the start. Its comparator and detector
+* outputs carry their usual loads.
+VBEN bias_enable 0 {vdd}
+VBENB bias_enableb 0 0
+Xbias bias_enable bias_enableb ib ib_comp ib_zcd vddbias 0 bias
+Xbiasfed bias_enable bias_enableb ibfed ib_compfed ib_zcdfed vddbias 0 bias
+Xbiasplain bias_enable bias_enableb ibplain ib_compplain ib_zcdplain vddbias 0 bias
+Xbiaswake bias_enable bias_enableb ibwake ib_compwake ib_zcdwake vddbias 0 bias
+Rcomp ib_comp vddbias 100k
+Rzcd ib_zcd vddbias 100k
+Rcompfed ib_compfed vddbias 100k
+Rzcdfed ib_zcdfed vddbias 100k
+Rcompplain ib_compplain vddbias 100k
+Rzcdplain ib_zcdplain vddbias 100k
+Rcompwake ib_compwake vddbias 100k
+Rzcdwake ib_zcdwake vddbias 100k
 
 * TARGET THROUGH 50 OHM
 VENV envsource 0 dc 0.8 ac 0 pwl(0 0.8 10u 0.8)
@@ -28,7 +50,7 @@ RBUCK coil out 3.14
 
 * RIPPLE PAIR
 * Both copies see the same switching node. The second has its sw pin on its own output, so its
-* feed-forward capacitor only completes the upper divider arm and nothing is injected.
+* feed-forward network only completes the divider and nothing is injected.
 XFED env outfed outfed swnode isensefed ibfed en enb vddpair 0 opamp
 XPLAIN env outplain outplain outplain isenseplain ibplain en enb vddpair 0 opamp
 VSWITCH swsource 0 dc {vswitch} pwl(0 {vswitch} 299n {vswitch} 300n 0 301n {vdd} {301n+plateau} {vdd}
@@ -43,18 +65,29 @@ RPLAIN coilplain outplain 3.14
 RLOADPLAIN outplain 0 20
 CLOADPLAIN outplain 0 100p
 
+* WAKE COPY
+* The bias runs from the start and the op-amp's enable steps at twake. The buck is still off,
+* so the op-amp alone lifts the PA load and its sw pin sits at its own output.
+VENWAKE enablewake 0 pwl(0 0 {twake} 0 {twake+1n} {vdd})
+RENWAKE enablewake enwake 1k
+VENBWAKE enablebwake 0 pwl(0 {vdd} {twake} {vdd} {twake+1n} 0)
+RENBWAKE enablebwake enbwake 1k
+XWAKE env outwake outwake outwake isensewake ibwake enwake enbwake vddwake 0 opamp
+RLOADWAKE outwake 0 20
+CLOADWAKE outwake 0 100p
+
 * STAND-INS
-IIB ib 0 10u
-IIBFED ibfed 0 10u
-IIBPLAIN ibplain 0 10u
+* The comparator's conveyor holds each replica at its output voltage.
 ECONVEYOR conveyor 0 out 0 1
 RCONVEYOR conveyor isense 10
 ECONVEYORFED conveyorfed 0 outfed 0 1
 RCONVEYORFED conveyorfed isensefed 10
 ECONVEYORPLAIN conveyorplain 0 outplain 0 1
 RCONVEYORPLAIN conveyorplain isenseplain 10
+ECONVEYORWAKE conveyorwake 0 outwake 0 1
+RCONVEYORWAKE conveyorwake isensewake 10
 
-.save v(out) v(env) v(vdd) i(VDD) v(outfed) v(outplain)
+.save v(out) v(env) v(vdd) i(VDD) v(outfed) v(outplain) v(outwake)
 
 .control
 set num_threads=1
@@ -106,7 +139,7 @@ alter VENV dc = 0.8
 alter VSW dc = 1.8512
 alter VSWITCH dc = 1.8912
 
-* QUIESCENT, OFFSET AND RIPPLE
+* QUIESCENT, OFFSET, RIPPLE AND WAKE
 tran 0.2n 2u
 meas tran idd_total avg i(VDD) from=1.6u to=2u
 meas tran vout_mean avg v(out) from=1.6u to=2u
@@ -131,6 +164,22 @@ let ripple_cancel_rms_pct = 100*(1 - ripple_fed_rms_mv/ripple_plain_rms_mv)
 print iq_ma offset_mv
 print ripple_fed_mv ripple_plain_mv ripple_cancel_pct
 print ripple_fed_rms_mv ripple_plain_rms_mv ripple_cancel_rms_pct
+
+* The wake time runs from the enable step to the last exit from the 20 mV band. An output
+* still outside the band at the end reports the whole run after the step.
+let wake_error = abs(v(outwake) - 1.6)
+let last = length(wake_error) - 1
+let t_exit = time[last]
+if wake_error[last] < 0.02
+  meas tran t_exit when wake_error=0.02 cross=last
+end
+let t_wake_ns = (t_exit - 300n)*1e9
+let t_up = 0
+meas tran t_up when v(outwake)=1.58 rise=1
+let t_up_ns = (t_up - 300n)*1e9
+meas tran wake_peak max v(outwake) from=300n to=1u
+let wake_overshoot_mv = (wake_peak - 1.6)*1000
+print t_wake_ns t_up_ns wake_overshoot_mv
 
 * LARGE-SIGNAL STEP
 * ENV 0.5 V to 1.1 V and back, so OUT steps between 1.0 V and 2.2 V. The inductor is made
@@ -161,13 +210,12 @@ let step_overshoot_mv = (out_peak - out_high)*1000
 print slew_rise_vus slew_fall_vus edge_rise_ns edge_fall_ns step_overshoot_mv
 
 * POWER-DOWN
-* The bias cell sinks nothing when disabled, and OUT falls to 0 V through the load.
+* The bias cells are disabled too, and OUT falls to 0 V through the load.
 let vsupply = v(vdd)[0]
 alter VEN dc = 0
 alter VENB dc = $&vsupply
-alter IIB dc = 0
-alter IIBFED dc = 0
-alter IIBPLAIN dc = 0
+alter VBEN dc = 0
+alter VBENB dc = $&vsupply
 alter VSW dc = 0
 alter LBUCK = 1u
 alter @VENV[pwl] = [ 0 0.8 10u 0.8 ]

@@ -13,9 +13,11 @@ Ren_step en_step_src en_step 1k
 Renb_step enb_step_src enb_step 1k
 Xbias_step en_step enb_step amp_step comp_step zcd_step vdd_step 0 bias
 Vamp_step load_step amp_load_step 0
+Vcomp_step load_step comp_load_step 0
+Vzcd_step load_step zcd_load_step 0
 XLA_step amp_step amp_step amp_load_step load_step sg13_hv_pmos w=10u l=1u ng=1
-XLC_step comp_step comp_step load_step load_step sg13_hv_pmos w=10u l=1u ng=1
-XLZ_step zcd_step zcd_step load_step load_step sg13_hv_pmos w=10u l=1u ng=1
+XLC_step comp_step comp_step comp_load_step load_step sg13_hv_pmos w=10u l=1u ng=1
+XLZ_step zcd_step zcd_step zcd_load_step load_step sg13_hv_pmos w=10u l=1u ng=1
 * wire estimates, about 300 um to each consumer
 XWA_step amp_step 0 cparasitic c=30f
 XWC_step comp_step 0 cparasitic c=30f
@@ -36,7 +38,7 @@ XWA_ramp amp_ramp 0 cparasitic c=30f
 XWC_ramp comp_ramp 0 cparasitic c=30f
 XWZ_ramp zcd_ramp 0 cparasitic c=30f
 
-.save v(vdd_step) v(en_step) v(vdd_ramp) i(Vamp_step) i(Vamp_ramp) i(Vdd_step) i(Vload_step)
+.save v(vdd_step) v(en_step) v(vdd_ramp) i(Vamp_step) i(Vcomp_step) i(Vzcd_step) i(Vamp_ramp) i(Vdd_step) i(Vload_step)
 
 .control
 set num_threads=1
@@ -46,7 +48,11 @@ set num_threads=1
 tran 0.2n 2u uic
 let iout = i(Vamp_step)
 meas tran ifinal find i(Vamp_step) at=1.1u
+meas tran icomp find i(Vcomp_step) at=1.1u
+meas tran izcd find i(Vzcd_step) at=1.1u
 let ibias_ua = ifinal * 1e6
+let ibias_comp_ua = icomp * 1e6
+let ibias_zcd_ua = izcd * 1e6
 let iq_all = -i(Vdd_step)
 meas tran iq avg iq_all from=0.9u to=1.1u
 let iq_ua = iq * 1e6
@@ -91,12 +97,14 @@ end
 * The step results live in the first transient's plot.
 let t_step_ns = tran1.t_step_ns
 let ibias_ua = tran1.ibias_ua
+let ibias_comp_ua = tran1.ibias_comp_ua
+let ibias_zcd_ua = tran1.ibias_zcd_ua
 let iq_ua = tran1.iq_ua
 let ioff_na = tran1.ioff_na
 let t_start_ns = t_step_ns
 if t_ramp_ns > t_step_ns
   let t_start_ns = t_ramp_ns
 end
-print t_start_ns t_step_ns t_ramp_ns ibias_ua iq_ua ioff_na
+print t_start_ns t_step_ns t_ramp_ns ibias_ua ibias_comp_ua ibias_zcd_ua iq_ua ioff_na
 .endc
 .end

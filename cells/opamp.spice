@@ -1,23 +1,24 @@
 .subckt opamp env out sense sw isense ib en enb vdd vss
 
 * BIAS FROM IB
-* The 10 uA reference is raised to 200 uA before it reaches the large mirror gates, so the
-* bias nodes charge in tens of nanoseconds at enable instead of microseconds.
+* The reference branches, the tail and the folding sinks have no enable of their own. They run
+* whenever the bias cell delivers ib, which is 200 ns before en, so their large gates are
+* charged when the op-amp is enabled and only the output stage has to wake.
 XMB0 ib ib vdd vdd sg13_hv_pmos w=10u l=2u ng=1
-XMB2 nbias ib vdd vdd sg13_hv_pmos w=200u l=2u ng=10           ; 200 uA into the NMOS reference
-XMB3 nbias nbias vss vss sg13_hv_nmos w=200u l=2u ng=10
-XMBP pbias nbias vss vss sg13_hv_nmos w=200u l=2u ng=10         ; 200 uA for the PMOS reference
-XMBQ pbias pbias vdd vdd sg13_hv_pmos w=200u l=2u ng=10
-XMB1 tail pbias vdd vdd sg13_hv_pmos w=2100u l=2u ng=105       ; 2.1 mA tail, gm1 sets the loop bandwidth
-XMB4 pcas nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMB2 nbias ib vdd vdd sg13_hv_pmos w=100u l=2u ng=5            ; 100 uA into the NMOS reference
+XMB3 nbias nbias vss vss sg13_hv_nmos w=50u l=2u ng=3
+XMBP pbias nbias vss vss sg13_hv_nmos w=50u l=2u ng=3           ; 100 uA for the PMOS reference
+XMBQ pbias pbias vdd vdd sg13_hv_pmos w=100u l=2u ng=5
+XMB1 tail pbias vdd vdd sg13_hv_pmos w=2720u l=2u ng=136       ; 2.8 mA tail, gm1 sets the loop bandwidth
+XMB4 pcas nbias vss vss sg13_hv_nmos w=5u l=2u ng=1
 XMB5 pcas pcas vdd vdd sg13_hv_pmos w=5u l=1.6u ng=1            ; keeps XM7 and XM8 saturated at ss_hot
 XMB6 ncas pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 XMB7 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1              ; holds the folding nodes near 0.3 V
 
 * CLASS-AB BIAS STACKS
-XMB8 pstack pstack vdd vdd sg13_hv_pmos w=13u l=0.4u ng=1      ; about 5 mA idle in the output stage at tt
+XMB8 pstack pstack vdd vdd sg13_hv_pmos w=13u l=0.4u ng=1      ; about 4.4 mA idle in the output stage at tt
 XMB9 pab pab pstack pstack sg13_hv_pmos w=2.35u l=0.4u ng=1    ; current density of XM11
-XMB10 pab nbias vss vss sg13_hv_nmos w=10u l=2u ng=1
+XMB10 pab nbias vss vss sg13_hv_nmos w=5u l=2u ng=1
 XMB11 nstack nstack vss vss sg13_hv_nmos w=3.38u l=0.45u ng=1  ; same idle in the output NMOS
 XMB12 nab nab nstack vss sg13_hv_nmos w=1.18u l=0.45u ng=1     ; current density of XM12
 XMB13 nab pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1
@@ -35,8 +36,10 @@ XM2C fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
 XM2D fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
 
 * FOLDING SINKS AND CASCODES
-XM3 fold1 nbias vss vss sg13_hv_nmos w=1460u l=2u ng=73        ; tail/2 plus 0.3 mA for the output branch
-XM4 fold2 nbias vss vss sg13_hv_nmos w=1460u l=2u ng=73
+* The sinks run at twice the current density of their reference, so their drains add half
+* the capacitance to the folding nodes, whose pole is the largest delay in the loop.
+XM3 fold1 nbias vss vss sg13_hv_nmos w=900u l=2u ng=45         ; tail/2 plus 0.3 mA for the output branch
+XM4 fold2 nbias vss vss sg13_hv_nmos w=900u l=2u ng=45
 XM5 gn ncas fold1 vss sg13_hv_nmos w=200u l=0.45u ng=10        ; wide to keep the folding pole high
 XM6 mirror ncas fold2 vss sg13_hv_nmos w=200u l=0.45u ng=10
 
@@ -56,7 +59,7 @@ XMPO out gp vdd vdd sg13_hv_pmos w=5000u l=0.4u ng=100         ; 60 mA at 0.5 V 
 XMNO out gn vss vss sg13_hv_nmos w=1300u l=0.45u ng=100        ; 60 mA at 0.5 V across it at ss
 
 * MILLER COMPENSATION
-XCCP millerp gp cap_cmim w=48u l=48u                            ; 3.5 pF
+XCCP millerp gp cap_cmim w=51.5u l=51.5u                        ; 4.0 pF, phase margin at +60 mA and ff_cold
 XRZP out millerp vss rppd w=10u l=16u                          ; zero near the load pole
 XCCN millern gn cap_cmim w=36u l=36u                            ; 2.0 pF
 XRZN out millern vss rppd w=10u l=20u
@@ -65,26 +68,36 @@ XRZN out millern vss rppd w=10u l=20u
 XMPR isense gp vdd vdd sg13_hv_pmos w=50u l=0.4u ng=1           ; one finger of the output PMOS
 XMNR isense gn vss vss sg13_hv_nmos w=13u l=0.45u ng=1          ; one finger of the output NMOS
 
-* GAIN-2 DIVIDER AND RIPPLE FEED-FORWARD
+* GAIN-2 DIVIDER
 XRUP sense fb vss rppd w=10u l=100u                            ; wide for a matched ratio
 XRDN fb vss vss rppd w=10u l=100u
-* The upper arm is the lower arm plus the input pair's effective capacitance less XCFF, so the
-* gain stays 2 at every frequency when SW equals OUT. The pair presents about 0.9 pF, not its
-* 2.9 pF of gate capacitance, because the tail follows the input in closed loop.
-XCUP sense fb cap_cmim w=67u l=67u
+* The upper arm is the lower arm plus the input pair's effective capacitance. The pair presents
+* about 0.9 pF, not its 2.9 pF of gate capacitance, because the tail follows the input in
+* closed loop.
+XCUP sense fb cap_cmim w=67.7u l=67.7u
 XCDN fb vss cap_cmim w=63u l=63u
-XCFF sw fb cap_cmim w=10u l=10u                                 ; 150 fF, best ripple cancellation at tt
+
+* RIPPLE FEED-FORWARD
+* The square part of the ripple (the inductive part of the closed-loop output impedance) is
+* cancelled by a current from SW - OUT into the NMOS gate. It acts through 1/gm1, as the
+* output impedance does, so it follows the corners better than an injection at fb. Each
+* branch has a twin from OUT, so that only SW - OUT is injected.
+XRGA sw gatefeed vss rppd w=1u l=42u                           ; 11 kohm, best balance of ss_hot and ff_cold
+XCGA gatefeed gn cap_cmim w=68u l=68u                           ; 7 pF, blocks the DC of SW
+XRGB out gatereturn vss rppd w=1u l=42u
+XCGB gatereturn gn cap_cmim w=68u l=68u
+* The triangle part (the resistive part of the output impedance) is cancelled by a current into
+* fb, which the divider's capacitance integrates above its 9 MHz corner.
+XRFF sw fbfeed vss rppd w=0.5u l=460u                          ; 240 kohm, best cancellation at tt
+XCFF fbfeed fb cap_cmim w=36u l=36u                             ; 2 pF, blocks the DC of SW
+XRFR fb fbreturn vss rppd w=0.5u l=460u                        ; the twin to ground keeps the gain 2
+XCFR fbreturn vss cap_cmim w=36u l=36u
 
 * POWER-DOWN CLAMPS
-XSP1 ib en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-XSP7 pbias en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP2 mirror en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-XSP3 pcas en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP4 pab en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP5 pstack en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP6 gp en vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
-XSN1 nbias enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-XSN2 ncas enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XSN3 nab enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XSN4 nstack enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XSN5 gn enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
