@@ -98,6 +98,14 @@ XSP2 mirror en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP4 pab en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP5 pstack en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 XSP6 gp en vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1
+
+* POWER-UP CLAMP
+* While VDD ramps with VDDL absent, en floats up to 0.7 V before the level shifter can act,
+* and the output PMOS gate lags VDD behind the class-AB capacitor. This clamp takes en
+* through a 20 ns filter, so its gate stays near 0 V through the ramp.
+XRPU en en_slow vss rppd w=1u l=78u b=0                        ; 20 kohm
+XCPU en_slow vss cap_cmim w=26u l=26u                           ; 1 pF
+XSPU gp en_slow vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40       ; holds gp within a few hundred mV of VDD
 XSN3 nab enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XSN4 nstack enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XSN5 gn enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
