@@ -71,26 +71,22 @@ XMNR isense gn vss vss sg13_hv_nmos w=13u l=0.45u ng=1          ; one finger of 
 * GAIN-2 DIVIDER
 XRUP sense fb vss rppd w=10u l=100u                            ; wide for a matched ratio
 XRDN fb vss vss rppd w=10u l=100u
-* The upper arm is the lower arm plus the input pair's effective capacitance. The pair presents
-* about 0.9 pF, not its 2.9 pF of gate capacitance, because the tail follows the input in
-* closed loop.
-XCUP sense fb cap_cmim w=67.7u l=67.7u
+* The upper arm is the lower arm plus the input pair's effective capacitance less XCFF. The pair
+* presents about 0.9 pF, not its 2.9 pF of gate capacitance, because the tail follows the input
+* in closed loop.
+XCUP sense fb cap_cmim w=67u l=67u
 XCDN fb vss cap_cmim w=63u l=63u
 
 * RIPPLE FEED-FORWARD
 * The square part of the ripple (the inductive part of the closed-loop output impedance) is
-* cancelled by a current from SW - OUT into the NMOS gate. It acts through 1/gm1, as the
-* output impedance does, so it follows the corners better than an injection at fb. Each
-* branch has a twin from OUT, so that only SW - OUT is injected.
-XRGA sw gatefeed vss rppd w=1u l=42u                           ; 11 kohm, best balance of ss_hot and ff_cold
-XCGA gatefeed gn cap_cmim w=68u l=68u                           ; 7 pF, blocks the DC of SW
-XRGB out gatereturn vss rppd w=1u l=42u
-XCGB gatereturn gn cap_cmim w=68u l=68u
-* The triangle part (the resistive part of the output impedance) is cancelled by a current into
-* fb, which the divider's capacitance integrates above its 9 MHz corner.
-XRFF sw fbfeed vss rppd w=0.5u l=460u                          ; 240 kohm, best cancellation at tt
-XCFF fbfeed fb cap_cmim w=36u l=36u                             ; 2 pF, blocks the DC of SW
-XRFR fb fbreturn vss rppd w=0.5u l=460u                        ; the twin to ground keeps the gain 2
+* cancelled by a capacitor from SW into fb, and the triangle part (the resistive part) by a
+* current from SW into fb, which the divider's capacitance integrates above its 9 MHz corner.
+* XCUP is reduced by XCFF, and the resistive branch has a twin to ground, so that the gain
+* stays 2 when SW equals OUT.
+XCFF sw fb cap_cmim w=10u l=10u                                 ; 150 fF, best square cancellation at tt
+XRFF sw fbfeed vss rppd w=0.5u l=460u                          ; 240 kohm, best triangle cancellation at tt
+XCFB fbfeed fb cap_cmim w=36u l=36u                             ; 2 pF, blocks the DC of SW
+XRFR fb fbreturn vss rppd w=0.5u l=460u
 XCFR fbreturn vss cap_cmim w=36u l=36u
 
 * POWER-DOWN CLAMPS
