@@ -198,5 +198,78 @@ Whole-modulator figures at tt
   about 1.8 ohm, and the supply settles within 1.4 to 2.2 ns of an edge instead
   of 6 ns. Damping the decoupling cell instead raised VDD's ripple from 15 to
   24 mV. The buck chain now takes about 1.4 times fewer time points a cycle.
-- The wake row fails at every corner. At tt OUT's ripple runs from 1.578 to
-  1.615 V, 37 mV peak to peak, so it leaves the 20 mV band on every cycle.
+- The wake row failed at every corner. At tt OUT's ripple ran from 1.578 to
+  1.615 V, 37 mV peak to peak, so it left the 20 mV band on every cycle, and
+  the op-amp began to lift OUT only about 200 ns after its enable (290 ns at
+  ss_cold), together with the buck's release. Its reference branches, tail and
+  folding sinks were switched by the enable and had to charge their large gates
+  first. They now run as soon as the bias cell delivers its current, 200 ns
+  before the op-amp's enable, so only the output stage wakes. This costs about
+  3 mA for those 200 ns and nothing in power-down. The op-amp now holds OUT at
+  its target 75 to 111 ns before the buck is released at every corner, and the
+  wake row is met at tt (510 ns).
+- A second feed-forward branch (240 kohm and 2 pF from SW into fb, with a twin
+  to ground) cancels the triangle part of the ripple, which the divider's
+  capacitance integrates. At tt the ripple fell to about 25 mV peak to peak. The
+  feed-forward cancels 64.5% at tt but only 12 to 59% at ss_hot, ff_cold and
+  ff_hot, because the closed-loop inductance that it must match moves by about
+  25% over the corners, so the wake row still fails there.
+- A feed-forward from SW - OUT into the output NMOS gate followed the corners
+  better (56 to 75%), but it also injected the inductor's envelope-band voltage
+  into the loop. The lag rose to 2.76 ns and the tracking error at tt to
+  47.5 mV, so it was taken out.
+- The loop UGB misses 60 MHz at tt (58.7), ss_cold (46.1) and ss_hot (45.0). A
+  weak-inversion beta multiplier was tried for the pair's bias. The pair runs
+  in moderate inversion (gm/Id about 10.7 /V), and the UGB spread over the
+  corners stayed within 3% of the present bias, mostly from temperature and the
+  capacitor corner. Indirect compensation cut the spread between the idle and
+  the +-60 mA points from 1.6 to 1.36 times, but left the load pole
+  uncompensated at idle, at 44 to 54 deg. A cascode on the input pair put the
+  pair in triode at ENV = 0.25 V. At this power the topology buys 1 to 2% of
+  UGB for each degree of phase margin, and 1 mA more tail or idle would cost
+  3.3 mW that the quiescent row (29.75 of 30 mW at tt) does not have.
+- Halving the folding sinks' width alone made them carry less than half the
+  tail, and the op-amp died. Their reference devices were halved too, so the
+  sinks run at twice the density of the reference with half the drain
+  capacitance on the folding nodes (3 deg of phase margin).
+- Doubling the divider capacitors bought 3% of UGB but slowed the wake from 89
+  to 115 ns, because the pair's gate charge dumps into fb and decays with the
+  divider's time constant. It was reverted.
+
+CPU time
+--------
+
+One thread a run, eight runs at once on the 8 cores, schematic, tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - simulated
+     - CPU time
+     - budget
+   * - track
+     - 3.5 us
+     - 6.9 min
+     - 15 min
+   * - wake
+     - 1.6 us
+     - 2.8 min
+     - 10 min
+   * - quiescent
+     - 3.5 us
+     - 1.2 min
+     - 10 min
+   * - pd
+     - 3 us
+     - 0.3 min
+     - 3 min
+   * - logic
+     - 1.2 us
+     - 0.6 min
+     - 1 min
+
+The track run took 5.6 to 7.2 minutes at the other corners, in the same eight.
+While the buck switches, about 60% of its time points lie within 4 ns of a
+switch edge, most of them in the 2 ns before it, where the comparator, the
+dead-time logic and the drivers act.

@@ -37,27 +37,44 @@ a sequencer on the 1.2 V standard cells wakes bias, op-amp and buck in turn.
 
 ## Results
 
-Figures from `signoff run signoff/etsm.toml` on this commit's netlists (schematic, with
-estimated wire loads, no layout yet). "Worst" is the worst corner of tt, ss_cold, ss_hot,
-ff_cold and ff_hot unless the row names one corner.
+Figures from `signoff sim signoff/etsm.toml BENCH --corner CORNER`, one bench at one corner,
+on this commit's netlists: schematic, with estimated wire loads, no layout yet. The
+sequencer runs event-driven in the whole-modulator benches (track, wake, pd, quiescent) and
+as transistors in the logic bench. "Worst" is the worst of tt, ss_cold, ss_hot, ff_cold and
+ff_hot unless the row names one corner.
 
-| row | figure | limit | worst | at | status |
-|---|---|---|---|---|---|
-| function_typical | RMS tracking error, 10 MHz envelope | at most 60 mV | none | tt | not measured: the whole-modulator transient stops |
-| track_error | RMS tracking error, 10 MHz envelope | at most 60 mV | none | all | not measured |
-| opamp_current | op-amp RMS current over load RMS current | at most 35% | none | all | not measured |
-| efficiency | load power over 3.3 V supply power | at least 50% | none | all | not measured |
-| loop_ugb | loop unity-gain frequency, worst of nine points | at least 60 MHz | 50.2 MHz (65.6 at tt) | ss_hot | missed at ss_hot and ss_cold |
-| loop_pm | loop phase margin, worst of nine points | at least 50 deg | 43.8 deg (53.0 at tt) | ff_cold | missed at ff_cold and ff_hot |
-| bias_startup | bias within 5% after enable or ramp | at most 200 ns | 47.7 ns | ss_hot | met |
-| wake_time | enable to OUT within 20 mV of 1.6 V | at most 1000 ns | none | all | not measured |
-| pd_current | power-down current, CLK stopped | at most 2 uA | 0.47 uA | ff_hot | met |
-| quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | none | tt | not measured |
-| replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 6.6% | tt | met |
-| model_agreement | model against transistors | at most 20% | none | | model not built yet |
-| seq rows | sequencer bench, reset test, flow | | none | | not built yet |
+| row | figure | limit | tt | worst | at | status |
+|---|---|---|---|---|---|---|
+| function_typical | RMS tracking error, 10 MHz envelope | at most 60 mV | 40.4 mV | | tt | met |
+| track_error | RMS tracking error, 10 MHz envelope | at most 60 mV | 40.4 mV | 51.1 mV | ss_hot | met |
+| opamp_current | op-amp RMS current over load RMS current | at most 35% | 17.9% | 25.5% | ss_hot | met |
+| efficiency | load power over 3.3 V supply power | at least 50% | 64.9% | 59.2% | ff_hot | met |
+| loop_ugb | loop unity-gain frequency, worst of nine points | at least 60 MHz | 58.7 MHz | 45.0 MHz | ss_hot | missed at tt, ss_cold and ss_hot |
+| loop_pm | loop phase margin, worst of nine points | at least 50 deg | 60.8 deg | 51.7 deg | ff_cold | met |
+| bias_startup | bias within 5% after enable or ramp | at most 200 ns | 40.9 ns | 47.7 ns | ss_hot | met |
+| wake_time | enable to OUT within 20 mV of 1.6 V | at most 1000 ns | 510 ns | 1498 ns | ff_cold | met at tt, missed at the other four |
+| pd_current | power-down current, CLK stopped | at most 2 uA | | 0.59 uA | ff_hot | met |
+| quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | 29.75 mW | | tt | met |
+| replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 6.3% | | tt | met |
+| pd_out_peak (own) | OUT's peak in power-down, VDDL 1 us after VDD | at most 100 mV | 64 mV | 72 mV | ss_cold | met |
+| logic_errors (own) | sequencer, shifters and VDDL detector on transistors | 0 | 0 | 0 | all | met |
+| replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
+| model_agreement | model against transistors | at most 20% | | | | model not built yet |
+| seq rows | sequencer bench, reset test, flow | | | | | not built yet |
 
-Every row that is not met stands in signoff/pending with its reason.
+The track bench also prints the lag and offset of a least-squares fit of OUT to its target
+and the RMS residual once they are removed: 2.43 ns and 5.6 mV at tt, 3.05 ns and 10.6 mV
+at ss_hot. The wake bench prints the buck's release against OUT. The op-amp holds OUT at its
+target 75 to 111 ns before the buck is released at every corner. Outside tt the wake row
+fails on ripple. OUT's ripple runs from 1.569 to 1.609 V at ss_cold, so it leaves the
+20 mV band on every switching cycle.
+
+The replica_match figure comes from the previous sign-off run. The op-amp's output stage and
+replica are unchanged since then, and a 20-sample run by hand at every corner gave 5.1 to
+7.7%.
+
+Every row that is not met stands in signoff/pending with its reason, and so does every part
+of the specification that is not built yet.
 
 ## Pins
 
@@ -75,13 +92,14 @@ Every row that is not met stands in signoff/pending with its reason.
 
 ## Using it
 
-The project needs these tools on the path: `signoff` (the sign-off command), ngspice,
-Yosys, tclsh with tcllib, GNU make and patch, and the IHP SG13G2 kit under
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice with
+its Icarus co-simulation (d_cosim, ivlng), Icarus Verilog, Yosys, tclsh with tcllib, GNU
+make and patch, and the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Debian packages that are missing.
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer onto the sg13g2 standard cells and writes its SPICE netlist |
+| `make` | synthesises the sequencer onto the sg13g2 standard cells, writes its SPICE netlist and compiles its Icarus image |
 | `make sim` | runs the whole modulator at tt on the 10 MHz envelope and prints its figures |
 | `make test` | runs the unit tests, then `signoff run signoff/etsm.toml` whole |
 | `make cases` | writes the envelope targets in tests/cases again |
