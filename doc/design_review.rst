@@ -198,3 +198,10 @@ U5). They are listed the same way below.
      - A row of our own holds the ratio error under 15% at every corner,
        without samples.
      - replica at every corner
+
+Of the covering benches, track, wake, stab, startup, replica, pd and logic run at
+every corner in the sign-off, and quiescent at tt. T4 is covered by the wake
+bench's printout, where the op-amp holds OUT at its target 75 to 111 ns before
+the buck is released. R1 and U2 are still open, because the wake row misses
+outside tt on the switching ripple, and the offset row and the 10-seed wake run
+are not built. U1 waits for the model.
