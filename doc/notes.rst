@@ -239,37 +239,40 @@ Whole-modulator figures at tt
 CPU time
 --------
 
-One thread a run, eight runs at once on the 8 cores, schematic, tt:
+Wall time of each run in the sign-off on 8 cores, where every core runs one
+single-threaded ngspice job, so a run's wall time is close to its CPU time.
+Schematic, tt:
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - simulated
-     - CPU time
+     - time
      - budget
    * - track
      - 3.5 us
-     - 6.9 min
+     - 9.3 min
      - 15 min
    * - wake
      - 1.6 us
-     - 2.8 min
+     - 3.5 min
      - 10 min
    * - quiescent
      - 3.5 us
-     - 1.2 min
+     - 2.3 min
      - 10 min
    * - pd
      - 3 us
-     - 0.3 min
+     - 0.6 min
      - 3 min
    * - logic
      - 1.2 us
-     - 0.6 min
+     - 0.8 min
      - 1 min
 
-The track run took 5.6 to 7.2 minutes at the other corners, in the same eight.
-While the buck switches, about 60% of its time points lie within 4 ns of a
-switch edge, most of them in the 2 ns before it, where the comparator, the
-dead-time logic and the drivers act.
+The track run took 8.2 to 10.4 minutes at the other corners, and the whole
+sign-off 10.6 minutes (81 CPU minutes). While the buck switches, about 60% of
+the track run's time points lie within 4 ns of a switch edge, most of them in
+the 2 ns before it, where the comparator, the dead-time logic and the drivers
+act.

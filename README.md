@@ -37,8 +37,8 @@ a sequencer on the 1.2 V standard cells wakes bias, op-amp and buck in turn.
 
 ## Results
 
-Figures from `signoff sim signoff/etsm.toml BENCH --corner CORNER`, one bench at one corner,
-on this commit's netlists: schematic, with estimated wire loads, no layout yet. The
+Figures from `signoff run signoff/etsm.toml` on this commit's netlists: schematic, with
+estimated wire loads, no layout yet. The
 sequencer runs event-driven in the whole-modulator benches (track, wake, pd, quiescent) and
 as transistors in the logic bench. "Worst" is the worst of tt, ss_cold, ss_hot, ff_cold and
 ff_hot unless the row names one corner.
@@ -55,7 +55,7 @@ ff_hot unless the row names one corner.
 | wake_time | enable to OUT within 20 mV of 1.6 V | at most 1000 ns | 510 ns | 1498 ns | ff_cold | met at tt, missed at the other four |
 | pd_current | power-down current, CLK stopped | at most 2 uA | | 0.59 uA | ff_hot | met |
 | quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | 29.75 mW | | tt | met |
-| replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 6.3% | | tt | met |
+| replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 6.1% | | tt | met |
 | pd_out_peak (own) | OUT's peak in power-down, VDDL 1 us after VDD | at most 100 mV | 64 mV | 72 mV | ss_cold | met |
 | logic_errors (own) | sequencer, shifters and VDDL detector on transistors | 0 | 0 | 0 | all | met |
 | replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
@@ -68,10 +68,6 @@ at ss_hot. The wake bench prints the buck's release against OUT. The op-amp hold
 target 75 to 111 ns before the buck is released at every corner. Outside tt the wake row
 fails on ripple. OUT's ripple runs from 1.569 to 1.609 V at ss_cold, so it leaves the
 20 mV band on every switching cycle.
-
-The replica_match figure comes from the previous sign-off run. The op-amp's output stage and
-replica are unchanged since then, and a 20-sample run by hand at every corner gave 5.1 to
-7.7%.
 
 Every row that is not met stands in signoff/pending with its reason, and so does every part
 of the specification that is not built yet.
