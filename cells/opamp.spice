@@ -74,7 +74,7 @@ XRDN fb vss vss rppd w=10u l=100u
 * The upper arm is the lower arm plus the input pair's effective capacitance less XCFF. The pair
 * presents about 0.9 pF, not its 2.9 pF of gate capacitance, because the tail follows the input
 * in closed loop.
-XCUP sense fb cap_cmim w=67u l=67u
+XCUP sense fb cap_cmim w=67.15u l=67.15u
 XCDN fb vss cap_cmim w=63u l=63u
 
 * RIPPLE FEED-FORWARD
@@ -83,7 +83,7 @@ XCDN fb vss cap_cmim w=63u l=63u
 * current from SW into fb, which the divider's capacitance integrates above its 9 MHz corner.
 * XCUP is reduced by XCFF, and the resistive branch has a twin to ground, so that the gain
 * stays 2 when SW equals OUT.
-XCFF sw fb cap_cmim w=10u l=10u                                 ; 150 fF, best square cancellation at tt
+XCFF sw fb cap_cmim w=9u l=9u                                   ; 120 fF, least worst ripple over the corners
 XRFF sw fbfeed vss rppd w=0.5u l=460u                          ; 240 kohm, best triangle cancellation at tt
 XCFB fbfeed fb cap_cmim w=36u l=36u                             ; 2 pF, blocks the DC of SW
 XRFR fb fbreturn vss rppd w=0.5u l=460u
