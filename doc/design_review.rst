@@ -92,7 +92,7 @@ bench or test that now covers it.
      - high
      - The op-amp offset is budgeted at three sigma, at most 0.8 mV one sigma at
        ENV.
-     - opamp bench offset with fixed-seed mismatch samples
+     - opamp_offset over 20 fixed-seed mismatch samples at tt (offset bench)
 
 The first whole-modulator runs were then read as waveforms, which gave six
 more findings (T1 to T6), and a reading of the amended plan gave five (U1 to
@@ -176,8 +176,8 @@ U5). They are listed the same way below.
      - medium
      - Offset budget 0.8 mV one sigma at ENV, ripple under 23 mV peak to
        peak at 3.6 V, so the feed-forward must cancel at least 64%.
-     - offset row over 20 samples at tt and the wake run over 10 seeds (not
-       built yet)
+     - opamp_offset over 20 samples at tt; make wake-mismatch over 10 seeds
+       at tt
    * - U3
      - The power-up protection and the logic on transistors are judged by no
        row, and a bench that no row uses is not run.

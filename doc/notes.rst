@@ -236,6 +236,83 @@ Whole-modulator figures at tt
   to 115 ns, because the pair's gate charge dumps into fb and decays with the
   divider's time constant. It was reverted.
 
+Offset over mismatch
+--------------------
+
+The offset bench closes the op-amp's loop at ENV 0.8 V with the PA load. The
+inductor, fed from a DC source, carries the 80 mA of the load as the buck does in
+operation, so the op-amp's own current is near zero. The offset is OUT/2 - ENV,
+which counts the divider's mismatch, and the bench also prints the divider's part
+(OUT/2 - fb) and the amplifier's part (fb - ENV). signoff gives sample N the seed N
+and the kit's mismatch libraries.
+
+- The first deck judged its operating point by the op-amp's current alone. With
+  the op-amp disabled, the inductor still held OUT within 1.7 mV of 1.6 V and the
+  current read -0.31 mA, so it printed an offset of -0.83 mV. The deck now steps
+  ENV by 10 mV and prints no figure unless OUT moves by 2 +- 0.1 times as much.
+  The same deck with EN low gives 0.0002 and no figure (hand run of sample 1).
+- The row misses. Its 20 seeds give 1.04 mV one sigma, and 100 samples give
+  0.81 mV, so the first 20 seeds draw on the high side.
+- Without mismatch the offset is -1.08 mV at ENV, 2.2 mV low at OUT, and the
+  samples centre on it. The wake band's budget carries no such term. In that run
+  the folding nodes sit at 286 and 319 mV, since the cascodes XM5 and XM6 see
+  their drains at 0.75 V (gn) and 2.48 V (mirror), so the sinks and the two halves
+  of the pair work at unequal drain voltages.
+- The scratch figure of 0.67 mV in the op-amp notes above was not reproduced.
+
+Schematic runs at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - samples
+     - mean
+     - one sigma
+     - range
+   * - ``signoff sim signoff/etsm.toml offset --corner tt --samples 20`` (the row)
+     - 20
+     - -0.99 mV
+     - 1.04 mV
+     - -2.87 to 0.63 mV
+   * - the same with ``--samples 100``
+     - 100
+     - -0.97 mV
+     - 0.81 mV
+     - -2.87 to 1.17 mV
+   * - the row's deck on the models without mismatch, by hand
+     - 1
+     - -1.08 mV
+     -
+     -
+
+Over the row's 20 samples the divider's part is 0.34 mV one sigma and the
+amplifier's 0.93 mV. To find the rest we ran 20 seeds with the mismatch left on
+in one group of devices at a time (mm_ok=0 on the others, scratch decks under
+build/):
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices with mismatch
+     - one sigma at ENV
+   * - input pair, XM1A to XM2D
+     - 0.45 mV
+   * - PMOS mirror and its cascodes, XM7 to XM10
+     - 0.42 mV
+   * - folding sinks, XM3 and XM4
+     - 0.27 mV
+   * - divider, XRUP and XRDN
+     - 0.26 mV
+   * - NMOS cascodes, XM5 and XM6
+     - 0.07 mV
+   * - every other device of the op-amp, the bias cell and the comparator
+     - 0.05 mV
+
+These add to 0.73 mV in quadrature. The mirror devices are 0.4 um long for a high
+mirror pole, and a longer mirror or a larger pair would both cost loop UGB, which
+misses already, so the op-amp is left as it is for now.
+
 CPU time
 --------
 
