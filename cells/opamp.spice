@@ -13,7 +13,7 @@ XMB1 tail pbias vdd vdd sg13_hv_pmos w=2720u l=2u ng=136       ; 2.8 mA tail, gm
 XMB4 pcas nbias vss vss sg13_hv_nmos w=5u l=2u ng=1
 XMB5 pcas pcas vdd vdd sg13_hv_pmos w=5u l=1.6u ng=1            ; keeps XM7 and XM8 saturated at ss_hot
 XMB6 ncas pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1
-XMB7 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1              ; holds the folding nodes near 0.3 V
+XMB7 ncas ncas vss vss sg13_hv_nmos w=1u l=2u ng=1              ; folding nodes near 0.42 V, sinks deep in saturation
 
 * CLASS-AB BIAS STACKS
 XMB8 pstack pstack vdd vdd sg13_hv_pmos w=13u l=0.4u ng=1      ; about 4.4 mA idle in the output stage at tt
@@ -44,8 +44,8 @@ XM5 gn ncas fold1 vss sg13_hv_nmos w=200u l=0.45u ng=10        ; wide to keep th
 XM6 mirror ncas fold2 vss sg13_hv_nmos w=200u l=0.45u ng=10
 
 * CASCODED MIRROR
-XM7 top1 mirror vdd vdd sg13_hv_pmos w=150u l=0.4u ng=10       ; short, for a high mirror pole
-XM8 top2 mirror vdd vdd sg13_hv_pmos w=150u l=0.4u ng=10
+XM7 top1 mirror vdd vdd sg13_hv_pmos w=100u l=0.6u ng=10       ; offset against mirror pole at ff_cold
+XM8 top2 mirror vdd vdd sg13_hv_pmos w=100u l=0.6u ng=10
 XM9 gp pcas top1 vdd sg13_hv_pmos w=300u l=0.4u ng=10
 XM10 mirror pcas top2 vdd sg13_hv_pmos w=300u l=0.4u ng=10
 
@@ -69,8 +69,8 @@ XMPR isense gp vdd vdd sg13_hv_pmos w=50u l=0.4u ng=1           ; one finger of 
 XMNR isense gn vss vss sg13_hv_nmos w=13u l=0.45u ng=1          ; one finger of the output NMOS
 
 * GAIN-2 DIVIDER
-XRUP sense fb vss rppd w=10u l=100u                            ; wide for a matched ratio
-XRDN fb vss vss rppd w=10u l=100u
+XRUP sense fb vss rppd w=20u l=200u                            ; large for a matched ratio, 0.17 mV at ENV
+XRDN fb vss vss rppd w=20u l=200u
 * The upper arm is the lower arm plus the input pair's effective capacitance less XCFF. The pair
 * presents about 0.9 pF, not its 2.9 pF of gate capacitance, because the tail follows the input
 * in closed loop.
