@@ -218,6 +218,53 @@ Whole-modulator figures at tt
   better (56 to 75%), but it also injected the inductor's envelope-band voltage
   into the loop. The lag rose to 2.76 ns and the tracking error at tt to
   47.5 mV, so it was taken out.
+- Current injection into the folding nodes, from SW and OUT through rppd and
+  8 pF DC blocks with XCFF removed, should scale with one over the pair's gm, as
+  the closed-loop inductance does. On an op-amp bench fed by a 60 ns switched
+  source the ripple at ss_hot and ff_cold was 45 and 35 mV peak to peak with
+  10.4 kohm, 27 and 52 mV with 7.3 kohm, and 29 and 110 mV with 5.2 kohm. The
+  resistor's corner and the output stage's move against it, so the spread stayed
+  about two to one, and the branch was not kept.
+- XCFF and XRFF were swept on the same bench (XCFF 7, 8.5 and 10 um, XRFF 460
+  and 920 um, and the resistive branch off). The best value of XCFF differs by
+  about two to one between ss_hot and ff_cold, because the closed-loop inductance
+  that it must match follows the loop's UGB (45 MHz at ss_hot, 72 to 75 MHz at
+  ff) and the output stage's idle transconductance. A larger XRFF and no
+  resistive branch were both worse at every corner. The wake bench then gave,
+  peak to peak after the buck's release (schematic):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - XCFF
+       - tt
+       - ss_cold
+       - ss_hot
+       - ff_cold
+       - ff_hot
+     * - 150 fF (10 um)
+       - 24 mV, met
+       - 33 mV
+       - 42 mV
+       - 53 mV
+       - 41 mV
+     * - 110 fF (8.5 um)
+       - 30 mV, missed by 1 mV
+       -
+       - 54 mV
+       - 21 mV, met
+       - 19 mV, met
+     * - 120 fF (9 um)
+       - 26 mV, met
+       - 42 mV
+       -
+       - 27 mV, met
+       - 17 mV, met
+
+  XCFF is now 120 fF. The wake row is met at tt, ff_cold and ff_hot and missed at
+  both slow corners, where cancelling their ripple would take XCFF above 150 fF
+  and break the fast corners. A fixed feed-forward cannot meet the plan's 64% at
+  every corner, so the wake row at ss_cold and ss_hot stays open.
 - The loop UGB misses 60 MHz at tt (58.7), ss_cold (46.1) and ss_hot (45.0). A
   weak-inversion beta multiplier was tried for the pair's bias. The pair runs
   in moderate inversion (gm/Id about 10.7 /V), and the UGB spread over the
@@ -309,9 +356,29 @@ build/):
    * - every other device of the op-amp, the bias cell and the comparator
      - 0.05 mV
 
-These add to 0.73 mV in quadrature. The mirror devices are 0.4 um long for a high
-mirror pole, and a longer mirror or a larger pair would both cost loop UGB, which
-misses already, so the op-amp is left as it is for now.
+These add to 0.73 mV in quadrature. The op-amp was then changed in three steps,
+each run on the row's 20 samples at tt (``signoff sim signoff/etsm.toml offset
+--corner tt --samples 20``, schematic):
+
+- The divider resistors were made four times larger in area (20 by 200 um, same
+  value). The divider's part fell from 0.34 to 0.17 mV.
+- The folding nodes were raised from 0.29 to 0.42 V (XMB7 halved in width), so
+  the sinks XM3 and XM4 work deep in saturation. Their drains differ by about
+  30 mV, because the cascodes above them see 0.75 and 2.34 V, and near the edge
+  of saturation that was enough to give the offset's systematic part. It fell
+  from -0.99 to -0.44 mV at ENV, in a hand run without mismatch.
+- The PMOS mirror XM7 and XM8 went from 150/0.4 to 100/0.6 um. Its share of the
+  offset goes as one over its length, and the narrower device keeps about the
+  same gate capacitance on the mirror node. With 150/0.8 um the row gave
+  0.73 mV, but the loop's phase margin at ff_cold fell from 51.5 to 48.4 deg,
+  and with 150/0.6 um to 49.6 deg.
+- Longer folding sinks (4 um) starved the op-amp, because their reference
+  devices stayed at 2 um. Lengthening every device on nbias would double its
+  gate charge, which must settle in the 200 ns before the op-amp's enable, so it
+  was not done.
+
+The row is met at 0.756 mV one sigma (range -1.70 to 0.81 mV), and the phase
+margin at ff_cold is 50.4 deg on the stab bench (schematic).
 
 CPU time
 --------
