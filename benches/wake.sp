@@ -32,6 +32,13 @@ else
 end
 let out_final_v = v(pa)[last]
 
+* OUT OVER THE LAST 300 NS
+* The centre of this span carries the offset and its width the ripple.
+meas tran out_min min v(pa) from=1.3u to=1.6u
+meas tran out_max max v(pa) from=1.3u to=1.6u
+let out_low_mv = 1000*(out_min - 1.6)
+let out_high_mv = 1000*(out_max - 1.6)
+
 * BUCK RELEASE AGAINST OUT
 * The op-amp must have lifted OUT to its target before the comparator may switch.
 let half = v(vdd_board)[last] / 2
@@ -44,6 +51,6 @@ let t_buck_ns = (t_buck - 100e-9) * 1e9
 let t_out_up_ns = (t_out_up - 100e-9) * 1e9
 let buck_margin_ns = t_buck_ns - t_out_up_ns
 let out_at_buck_v = out_at_buck
-print t_wake_ns out_final_v t_amp_ns t_buck_ns t_out_up_ns buck_margin_ns out_at_buck_v
+print t_wake_ns out_final_v out_low_mv out_high_mv t_amp_ns t_buck_ns t_out_up_ns buck_margin_ns out_at_buck_v
 .endc
 .end

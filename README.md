@@ -59,6 +59,7 @@ ff_hot unless the row names one corner.
 | pd_out_peak (own) | OUT's peak in power-down, VDDL 1 us after VDD | at most 100 mV | 64 mV | 72 mV | ss_cold | met |
 | logic_errors (own) | sequencer, shifters and VDDL detector on transistors | 0 | 0 | 0 | all | met |
 | replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
+| opamp_offset (own) | op-amp offset at ENV, 20 mismatch samples | at most 0.8 mV one sigma | 1.04 mV | | tt | missed |
 | model_agreement | model against transistors | at most 20% | | | | model not built yet |
 | seq rows | sequencer bench, reset test, flow | | | | | not built yet |
 
@@ -68,6 +69,10 @@ at ss_hot. The wake bench prints the buck's release against OUT. The op-amp hold
 target 75 to 111 ns before the buck is released at every corner. Outside tt the wake row
 fails on ripple. OUT's ripple runs from 1.569 to 1.609 V at ss_cold, so it leaves the
 20 mV band on every switching cycle.
+
+The opamp_offset figure comes from `signoff sim signoff/etsm.toml offset --corner tt --samples 20`
+alone, on the same netlists. Over 100 samples the offset is 0.81 mV one sigma, around a
+mean of -0.97 mV.
 
 Every row that is not met stands in signoff/pending with its reason, and so does every part
 of the specification that is not built yet.
@@ -97,6 +102,7 @@ make and patch, and the IHP SG13G2 kit under
 |---|---|
 | `make` | synthesises the sequencer onto the sg13g2 standard cells, writes its SPICE netlist and compiles its Icarus image |
 | `make sim` | runs the whole modulator at tt on the 10 MHz envelope and prints its figures |
+| `make wake-mismatch` | runs the wake bench at tt over 10 mismatch samples, two at a time, and writes their table to build/wake_mismatch.txt (outside CI) |
 | `make test` | runs the unit tests, then `signoff run signoff/etsm.toml` whole |
 | `make cases` | writes the envelope targets in tests/cases again |
 
