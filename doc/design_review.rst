@@ -203,5 +203,6 @@ Of the covering benches, track, wake, stab, startup, replica, pd and logic run a
 every corner in the sign-off, and quiescent at tt. T4 is covered by the wake
 bench's printout, where the op-amp holds OUT at its target 75 to 111 ns before
 the buck is released. R1 and U2 are still open, because the wake row misses
-outside tt on the switching ripple, and the offset row and the 10-seed wake run
-are not built. U1 waits for the model.
+outside tt on the switching ripple. U2 is open also because the offset row
+misses (1.04 mV one sigma), and one of the 10 seeds of the wake run at tt leaves
+the band. U1 waits for the model.

@@ -260,7 +260,10 @@ and the kit's mismatch libraries.
   of the pair work at unequal drain voltages.
 - The scratch figure of 0.67 mV in the op-amp notes above was not reproduced.
 
-Schematic runs at tt:
+Schematic runs at tt on 20 December 2026. The 20-sample run was made at commit
+fb7c23d and again at ce6b5cd, after the 120 fF feed-forward (025fd54) was merged, and
+both gave the same figures, since only capacitors changed. The other runs used the
+netlists of 6f66636.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +290,7 @@ Schematic runs at tt:
      -
 
 Over the row's 20 samples the divider's part is 0.34 mV one sigma and the
-amplifier's 0.93 mV. To find the rest we ran 20 seeds with the mismatch left on
+amplifier's 0.93 mV. To split the amplifier's part we ran 20 seeds with the mismatch left on
 in one group of devices at a time (mm_ok=0 on the others, scratch decks under
 build/):
 
@@ -312,6 +315,115 @@ build/):
 These add to 0.73 mV in quadrature. The mirror devices are 0.4 um long for a high
 mirror pole, and a longer mirror or a larger pair would both cost loop UGB, which
 misses already, so the op-amp is left as it is for now.
+
+Wake over mismatch
+------------------
+
+``make wake-mismatch`` runs the wake bench at tt over 10 mismatch samples, with
+seeds 1 to 10, two at a time, and tabulates each sample's wake time and OUT's span
+over the last 300 ns of the run (1.3 to 1.6 us, after the buck's release). The
+band budget of the plan gives the 20 mV band half of at most 23 mV of ripple at
+3.6 V, 4.8 mV at OUT for three sigma of the offset (0.8 mV one sigma at ENV) and
+2.4 mV for the gain error.
+
+The run below was made on 20 December 2026 at commit ce6b5cd (with the 120 fF
+feed-forward of 025fd54), schematic, in 50 minutes of wall time on the shared
+machine. The run without mismatch that signoff makes first gave 371 ns, with OUT
+from 18.7 mV below to 7.5 mV above 1.6 V. The span is in mV from 1.6 V, and its
+middle is the mean of its two ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - wake
+     - low
+     - high
+     - middle
+     - ripple
+     - verdict
+   * - 1
+     - 373 ns
+     - -19.1
+     - 9.1
+     - -5.0
+     - 28.1
+     - pass
+   * - 2
+     - 377 ns
+     - -14.7
+     - 5.3
+     - -4.7
+     - 20.0
+     - pass
+   * - 3
+     - 364 ns
+     - -18.1
+     - 9.1
+     - -4.5
+     - 27.2
+     - pass
+   * - 4
+     - 1457 ns
+     - -20.9
+     - 7.2
+     - -6.8
+     - 28.1
+     - fail, over 1000 ns
+   * - 5
+     - 372 ns
+     - -17.4
+     - 7.5
+     - -5.0
+     - 25.0
+     - pass
+   * - 6
+     - 369 ns
+     - -18.2
+     - 5.1
+     - -6.5
+     - 23.2
+     - pass
+   * - 7
+     - 375 ns
+     - -16.5
+     - 4.6
+     - -5.9
+     - 21.1
+     - pass
+   * - 8
+     - 364 ns
+     - -19.0
+     - 12.2
+     - -3.4
+     - 31.1
+     - pass
+   * - 9
+     - 379 ns
+     - -13.3
+     - 6.0
+     - -3.7
+     - 19.3
+     - pass
+   * - 10
+     - 373 ns
+     - -17.6
+     - 11.0
+     - -3.3
+     - 28.6
+     - pass
+
+- Seed 4 fails. OUT dips 20.9 mV below 1.6 V in the last 300 ns, so its last
+  exit from the band is late in the run and the wake time reads 1457 ns. The
+  other nine wake within 364 to 379 ns.
+- The budget does not hold at tt. The ripple is 19 to 31 mV peak to peak at 3.3 V
+  against 23 mV at 3.6 V, and the middle of its span sits 3.3 to 6.8 mV below
+  1.6 V (5.6 mV without mismatch). The offset row's 1.04 mV one sigma is
+  2.1 mV at OUT, so three sigma takes 6.2 mV against the 4.8 mV budgeted, and the
+  offset without mismatch takes another 2.2 mV that the budget does not carry.
+- The samples of the wake bench and of the offset bench draw from the same seeds
+  but over different netlists, so sample N of one is not the same part as
+  sample N of the other.
 
 CPU time
 --------
