@@ -26,14 +26,14 @@ XMB13 nab pbias vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 * INPUT PAIR
 * Each side is four units (one per quadrant of the common-centroid array), so each unit
 * draws its own length mismatch, which is what dominates the offset of short devices.
-XM1A fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=10       ; 1800 um a side, offset under 0.8 mV
-XM1B fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=10
-XM1C fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=10
-XM1D fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=10
-XM2A fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
-XM2B fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
-XM2C fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
-XM2D fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=10
+XM1A fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=20       ; 1800 um a side, offset under 0.8 mV
+XM1B fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=20       ; 22.5 um fingers, within 20 um of a well tie
+XM1C fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=20
+XM1D fold1 env tail tail sg13_hv_pmos w=450u l=0.6u ng=20
+XM2A fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=20
+XM2B fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=20
+XM2C fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=20
+XM2D fold2 fb tail tail sg13_hv_pmos w=450u l=0.6u ng=20
 
 * FOLDING SINKS AND CASCODES
 * The sinks run at twice the current density of their reference, so their drains add half
@@ -55,7 +55,7 @@ XM12 gp nab gn vss sg13_hv_nmos w=20u l=0.45u ng=4
 XCAB gp gn cap_cmim w=130u l=130u                               ; 25 pF ties the two gates at high frequency
 
 * OUTPUT STAGE
-XMPO out gp vdd vdd sg13_hv_pmos w=5000u l=0.4u ng=100         ; 60 mA at 0.5 V across it at ss
+XMPO out gp vdd vdd sg13_hv_pmos w=5000u l=0.4u ng=200         ; 60 mA at 0.5 V across it at ss, 25 um fingers
 XMNO out gn vss vss sg13_hv_nmos w=1300u l=0.45u ng=100        ; 60 mA at 0.5 V across it at ss
 
 * MILLER COMPENSATION
@@ -65,7 +65,7 @@ XCCN millern gn cap_cmim w=36u l=36u                            ; 2.0 pF
 XRZN out millern vss rppd w=10u l=20u
 
 * REPLICA AT 1:100
-XMPR isense gp vdd vdd sg13_hv_pmos w=50u l=0.4u ng=1           ; one finger of the output PMOS
+XMPR isense gp vdd vdd sg13_hv_pmos w=50u l=0.4u ng=2           ; two fingers of the output PMOS
 XMNR isense gn vss vss sg13_hv_nmos w=13u l=0.45u ng=1          ; one finger of the output NMOS
 
 * GAIN-2 DIVIDER
@@ -105,10 +105,5 @@ XSPU gp en_slow vdd vdd sg13_hv_pmos w=400u l=0.4u ng=40       ; holds gp within
 XSN3 nab enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XSN4 nstack enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XSN5 gn enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
-
-* WIRE ESTIMATES
-XCW1 gp vss cparasitic c=300f     ; wire estimate, gate bus of the output PMOS
-XCW2 gn vss cparasitic c=150f     ; wire estimate, gate bus of the output NMOS
-XCW3 out vss cparasitic c=500f    ; wire estimate, output bus to the pad
 
 .ends opamp
