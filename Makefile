@@ -4,9 +4,10 @@ export TMPDIR ?= /tmp
 
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/etsm.toml
 
-.PHONY: all seq cases sim unit test clean
+.PHONY: all seq layout plot cases sim unit test clean
 
 all: seq
 
@@ -30,6 +31,28 @@ build/seq/cells.v: scripts/icarus_cells.tcl $(KIT_VERILOG)/sg13g2_stdcell.v
 build/seq/seq.vvp: build/seq/seq.json build/seq/cells.v
 	iverilog -g2012 -s seq -o $@ build/seq/cells.v $(KIT_VERILOG)/sg13g2_udp.v build/seq/seq_syn.v
 
+# OP-AMP LAYOUT
+# Magic falls through to its prompt after a script error, so the build reads its log.
+layout: build/layout/opamp_merged.spice
+
+build/layout/opamp.gds: layout/opamp.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/opamp.tcl \
+		$(CURDIR)/build/layout < /dev/null > magic.log 2>&1
+	! grep -q "^Error" build/layout/magic.log
+	test -s $@
+
+# Magic's netlist has a device for every finger. The benches simulate it with the
+# fingers of each device merged, some twenty times fewer devices.
+build/layout/opamp_merged.spice: build/layout/opamp.gds scripts/merge_fingers.tcl
+	signoff extract signoff/opamp.toml opamp -D merged= --to build/layout --out build/signoff/opamp_extract
+	tclsh scripts/merge_fingers.tcl build/layout/opamp.spice $@
+
+# Committed; remade by hand when the layout changes.
+plot: build/layout/opamp.gds
+	klayout -b -r layout/plot.py -rd gds=$< -rd png=doc/opamp_layout.png
+
 # ENVELOPE TARGETS
 # Committed; the unit tests check that they are what the generator writes.
 cases:
@@ -43,8 +66,9 @@ sim: all
 unit:
 	tclsh tests/run.tcl
 
-test: all unit
+test: all layout unit
 	signoff run $(CONFIG)
+	signoff run signoff/opamp.toml
 
 clean:
 	rm -rf build

@@ -40,6 +40,7 @@ RHOLD hold isense 50
 
 .control
 set num_threads=1
+option klu
 set worst_ugb = 1e6
 set worst_pm = 360
 set misses = 0
@@ -68,12 +69,14 @@ foreach venv 0.25 0.8 1.25
     end
 
     * LOOP GAIN
+    * The extracted cell has some 900 devices, so the sweep is cut to 2 MHz to 1 GHz,
+    * where the loop gain starts above 20 dB and crosses 0 dB at every corner.
     alter @VPROBE[acmag] = 1
     alter @IPROBE[acmag] = 0
-    ac dec 40 10k 3g
+    ac dec 40 2meg 1g
     alter @VPROBE[acmag] = 0
     alter @IPROBE[acmag] = 1
-    ac dec 40 10k 3g
+    ac dec 40 2meg 1g
 
     let ip11 = ac1.i(VPROBE)
     let ip12 = ac2.i(VPROBE)

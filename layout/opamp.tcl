@@ -299,7 +299,7 @@ set tracks {
 }
 set y -1.0
 foreach net $tracks {
-    set width [expr {[power $net] ? 4.0 : 0.5}]
+    set width [expr {[power $net] ? 8.0 : 0.5}]
     set space [expr {[power $net] ? 2.0 : 0.5}]
     set y [expr {$y - $space / 2.0 - $width / 2.0}]
     set track($net) [list $y $width]
@@ -431,6 +431,17 @@ foreach column $columns {
 }
 
 # TRACKS, SUPPLY METALS AND PORTS
+proc supply {left right y width} {
+    rect metal6 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
+    rect metal7 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
+    for {set x [expr {$left + 3.0}]} {$x < $right - 9.0} {set x [expr {$x + 12.0}]} {
+        foreach offset {-2.0 2.0} {
+            square via5 $x [expr {$y + $offset}] 0.62
+            square via6 [expr {$x + 6.0}] [expr {$y + $offset}] 2.0
+        }
+    }
+}
+
 set ports {env out sense sw isense ib en enb vdd vss}
 foreach net $tracks {
     if {![info exists reach($net)]} {error "$net has no column"}
@@ -439,14 +450,7 @@ foreach net $tracks {
     set right [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
     if {$net in $ports} {set left $channel_left}
     rect metal5 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
-    if {[power $net]} {
-        rect metal6 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
-        rect metal7 $left [expr {$y - $width / 2.0}] $right [expr {$y + $width / 2.0}]
-        for {set x [expr {$left + 3.0}]} {$x < $right - 3.0} {set x [expr {$x + 12.0}]} {
-            square via5 $x $y 0.62
-            square via6 [expr {$x + 6.0}] $y 2.0
-        }
-    }
+    if {[power $net]} {supply $left $right $y $width}
 }
 set index 0
 foreach net $ports {

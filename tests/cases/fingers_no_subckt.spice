@@ -1,0 +1,2 @@
+* a device with no subcircuit around it
+X1 a g b vss sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=0.45u pre_layout=0
