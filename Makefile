@@ -44,10 +44,10 @@ build/layout/opamp.gds: layout/opamp.tcl
 	test -s $@
 
 # Magic's netlist has a device for every finger. The benches simulate it with the
-# fingers of each device merged, some twenty times fewer devices.
-build/layout/opamp_merged.spice: build/layout/opamp.gds scripts/merge_fingers.tcl
+# fingers merged into the schematic's instances, some twenty times fewer devices.
+build/layout/opamp_merged.spice: build/layout/opamp.gds scripts/merge_fingers.tcl cells/opamp.spice
 	signoff extract signoff/opamp.toml opamp -D merged= --to build/layout --out build/signoff/opamp_extract
-	tclsh scripts/merge_fingers.tcl build/layout/opamp.spice $@
+	tclsh scripts/merge_fingers.tcl build/layout/opamp.spice cells/opamp.spice $@
 
 # Committed; remade by hand when the layout changes.
 plot: build/layout/opamp.gds

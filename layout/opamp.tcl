@@ -1,11 +1,11 @@
 # FEED-FORWARD SIZES
 # Width and length in um, as in cells/opamp.spice. They are tuned against the ripple and may move.
-set size(XCFF) {10 10}
+set size(XCFF) {9 9}
 set size(XRFF) {0.5 460}
 set size(XCFB) {36 36}
 set size(XRFR) {0.5 460}
 set size(XCFR) {36 36}
-set size(XCUP) {67 67}
+set size(XCUP) {67.15 67.15}
 
 set out_dir [lindex $argv end]
 if {$out_dir eq "" || ![file isdirectory $out_dir]} {
@@ -334,8 +334,8 @@ stack top [list [pmos XSPU 10 0.4 40 {gp en_slow vdd vdd}] [pmos XSP6 4 0.4 1 {g
                [pmos XSP2 1 0.4 1 {mirror en vdd vdd}]]
 
 # MIRROR, CASCODES AND CLASS-AB CONTROL
-stack top [list [pmos XM9 30 0.4 10 {gp pcas top1 vdd}] [pmos XM7 15 0.4 10 {top1 mirror vdd vdd}]]
-stack top [list [pmos XM10 30 0.4 10 {mirror pcas top2 vdd}] [pmos XM8 15 0.4 10 {top2 mirror vdd vdd}]]
+stack top [list [pmos XM9 30 0.4 10 {gp pcas top1 vdd}] [pmos XM7 10 0.6 10 {top1 mirror vdd vdd}]]
+stack top [list [pmos XM10 30 0.4 10 {mirror pcas top2 vdd}] [pmos XM8 10 0.6 10 {top2 mirror vdd vdd}]]
 stack top [list [pmos XM11 5 0.4 8 {gn pab gp gp}] [pmos XSP4 1 0.4 1 {pab en vdd vdd}] \
                [pmos XSP5 1 0.4 1 {pstack en vdd vdd}]]
 
@@ -382,7 +382,7 @@ stack bottom [list [nmos XM3 20 2 45 {fold1 nbias vss vss}] [nmos XM4 20 2 45 {f
 
 # NMOS BIAS
 stack bottom [list [nmos XMB3 16.665 2 3 {nbias nbias vss vss}] [nmos XMBP 16.665 2 3 {pbias nbias vss vss}]]
-stack bottom [list [nmos XMB4 5 2 1 {pcas nbias vss vss}] [nmos XMB7 2 2 1 {ncas ncas vss vss}] \
+stack bottom [list [nmos XMB4 5 2 1 {pcas nbias vss vss}] [nmos XMB7 1 2 1 {ncas ncas vss vss}] \
                   [nmos XMB10 5 2 1 {pab nbias vss vss}]]
 stack bottom [list [nmos XMB11 3.38 0.45 1 {nstack nstack vss vss}] [nmos XMB12 1.18 0.45 1 {nab nab nstack vss}]]
 
@@ -390,11 +390,11 @@ stack bottom [list [nmos XMB11 3.38 0.45 1 {nstack nstack vss vss}] [nmos XMB12 
 stack bottom [list [list res XRZP 10 16 {out millerp}] [list res XRZN 10 20 {out millern}]]
 
 # GAIN-2 DIVIDER
-# Each arm is two 50 um bars in series, interleaved up, down, up, down.
-stack bottom [list [list res XRUP_A 10 50 {sense rup_mid}]]
-stack bottom [list [list res XRDN_A 10 50 {fb rdn_mid}]]
-stack bottom [list [list res XRUP_B 10 50 {rup_mid fb}]]
-stack bottom [list [list res XRDN_B 10 50 {rdn_mid vss}]]
+# Each arm is two 100 um bars in series, interleaved up, down, up, down.
+stack bottom [list [list res XRUP_A 20 100 {sense rup_mid}]]
+stack bottom [list [list res XRDN_A 20 100 {fb rdn_mid}]]
+stack bottom [list [list res XRUP_B 20 100 {rup_mid fb}]]
+stack bottom [list [list res XRDN_B 20 100 {rdn_mid vss}]]
 
 # FEED-FORWARD AND POWER-UP FILTER
 lassign $size(XRFF) w l

@@ -1,9 +1,9 @@
-set usage "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice"
-if {[llength $argv] != 2} {
+set usage "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice SCHEMATIC.spice MERGED.spice"
+if {[llength $argv] != 3} {
     puts stderr $usage
     exit 2
 }
-lassign $argv source target
+lassign $argv source schematic target
 
 # SPICE NUMBERS
 proc value {text} {
@@ -32,41 +32,70 @@ proc parse_device {line} {
 }
 
 # READ
-if {[catch {open $source r} channel]} {
-    puts stderr "cannot read $source"
-    exit 1
-}
-set lines [split [read $channel] \n]
-close $channel
-
 # Continuation lines join their card.
-set cards {}
-foreach line $lines {
-    if {[string match +* $line]} {
-        if {![llength $cards]} {
-            puts stderr "$source begins with a continuation line"
-            exit 1
+proc read_cards {path} {
+    if {[catch {open $path r} channel]} {error "cannot read $path"}
+    set lines [split [read $channel] \n]
+    close $channel
+    set cards {}
+    foreach line $lines {
+        regsub {\s*;.*$} $line {} line
+        if {[string match +* $line]} {
+            if {![llength $cards]} {error "$path begins with a continuation line"}
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
         }
-        lset cards end "[lindex $cards end] [string range $line 1 end]"
-    } else {
-        lappend cards $line
     }
+    if {![llength [lsearch -all -regexp $cards {^\.subckt\s}]]} {error "$path holds no .subckt"}
+    return $cards
 }
-if {![llength [lsearch -all -regexp $cards {^\.subckt\s}]]} {
-    puts stderr "$source holds no .subckt"
+
+proc is_mos {card} {
+    return [regexp -nocase {^x\S*\s.*\ssg13_(lv|hv)_(n|p)mos(\s|$)} $card]
+}
+
+proc group_key {model gate bulk drain source length times} {
+    return [list [string tolower $model] $gate $bulk {*}[lsort [list $drain $source]] \
+        [format %.4e $length] [format %.4e $times]]
+}
+
+if {[catch {
+    set cards [read_cards $source]
+    set reference [read_cards $schematic]
+} problem]} {
+    puts stderr $problem
     exit 1
+}
+
+# SCHEMATIC INSTANCES
+# Each group of fingers is split into the schematic's instances of that device, so
+# that every instance keeps its own mismatch draw (the input pair has four a side).
+set instances {}
+foreach card $reference {
+    if {![is_mos $card]} continue
+    if {[catch {
+        lassign [parse_device $card] name drain gate source bulk model sizes
+        set times [expr {[dict exists $sizes m] ? [value [dict get $sizes m]] : 1}]
+        set key [group_key $model $gate $bulk $drain $source [value [dict get $sizes l]] $times]
+        dict lappend instances $key [value [dict get $sizes w]]
+    } problem]} {
+        puts stderr "$schematic: $problem"
+        exit 1
+    }
 }
 
 # MERGE
 # Fingers in parallel (same model, gate, bulk, length and multiplier, source and drain
-# in either order) become one device. Width, junction areas and perimeters add, and
-# ng counts the fingers. A finger drawn the other way round adds its source side to
-# the drain side.
+# in either order) become one device, or one for each schematic instance, filled in
+# turn up to its width. Width, junction areas and perimeters add, and ng counts the
+# fingers. A finger drawn the other way round adds its source side to the drain side.
 set output {}
 set merged {}
+set filled {}
 set count 0
 foreach card $cards {
-    if {![regexp -nocase {^x\S*\s.*\ssg13_(lv|hv)_(n|p)mos(\s|$)} $card]} {
+    if {![is_mos $card]} {
         lappend output [list line $card]
         continue
     }
@@ -89,8 +118,17 @@ foreach card $cards {
         exit 1
     }
     incr count
-    set ends [lsort [list $drain $source]]
-    set key [list [string tolower $model] $gate $bulk {*}$ends [format %.4e $length] [format %.4e $times]]
+    set group [group_key $model $gate $bulk $drain $source $length $times]
+    set part 0
+    if {[dict exists $instances $group]} {
+        set widths [dict get $instances $group]
+        if {![dict exists $filled $group]} {dict set filled $group [lrepeat [llength $widths] 0.0]}
+        set sums [dict get $filled $group]
+        while {$part < [llength $widths] - 1 && [lindex $sums $part] >= 0.999 * [lindex $widths $part]} {incr part}
+        lset sums $part [expr {[lindex $sums $part] + $width}]
+        dict set filled $group $sums
+    }
+    set key [list {*}$group $part]
     if {![dict exists $merged $key]} {
         set others [dict remove $sizes w l ng m ad as pd ps]
         dict set merged $key [dict create name $name drain $drain gate $gate source $source bulk $bulk \
