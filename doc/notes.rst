@@ -380,6 +380,118 @@ each run on the row's 20 samples at tt (``signoff sim signoff/etsm.toml offset
 The row is met at 0.756 mV one sigma (range -1.70 to 0.81 mV), and the phase
 margin at ff_cold is 50.4 deg on the stab bench (schematic).
 
+Op-amp layout
+-------------
+
+layout/opamp.tcl draws the cell opamp in Magic from the kit's device generators
+(doc/opamp_layout.png). The PMOS devices stand in a row above a horizontal
+routing channel, and the NMOS devices, resistors and capacitors in a row below
+it. Every net has one Metal5 track in the channel. Devices are grouped in
+stacks, each with a lane on its right that holds one Metal4 column per net, and
+Metal3 straps carry drain, gate, source and bulk from the device to its column.
+The two rows use alternate column sites, so their columns never meet. VDD, VSS
+and OUT are 8 um buses with TopMetal1 and TopMetal2 over their Metal5.
+
+- The input pair is common-centroid in two rows (1A 2A 2B 1B over 2C 1C 1D 2D).
+- Each half of XMPO and XMNO is a block of fingers. The replica fingers sit
+  between the halves with a dummy on either side, and the arrays end in dummies.
+- The divider is four bars, interleaved up, down, up, down.
+- XCAB is four 65 um units, because one MIM may hold at most 5625 um2 (MIM.g).
+
+``make layout`` writes build/layout/opamp.gds, extracts it with signoff and
+merges the fingers (below). ``signoff run signoff/opamp.toml`` gives zero DRC
+errors, an LVS match, an area of 258,540 um2 and 8,133 fF of extracted wiring
+capacitance.
+
+Failures met on the way:
+
+- LVS found no rppd in the layout. Magic writes rppd without EXTBlock (111/0), so
+  the script adds it as a mask hint on the top cell, 0.18 um round each bar.
+- The feed-forward resistor chains were open at their first bar. A via square
+  centred off the 5 nm grid came out 0.195 um wide, under the via2 minimum, and
+  Magic wrote no cut. Centres are now snapped before the square is drawn.
+- DRC found pSD.i and pSD.j at every gate end without a contact, where the
+  generator leaves too little pSD round the gate. Gates are now contacted at both
+  ends, and the source and drain straps cross the fingers on Metal3.
+- A 50 um finger of XMPO and a 45 um finger of the pair leave PMOS diffusion more
+  than 20 um from a well tie (LU.a). XMPO is now 200 fingers of 25 um, the pair
+  20 fingers of 22.5 um a unit and XMPR two fingers of 25 um, and cells/opamp.spice
+  carries the same ng.
+- A bulk via next to the guard-ring corner left a 0.14 um Metal1 notch (M1.b), a
+  drain via at the end of the generator's via1 array lacked its Metal2 end cap
+  (V2.c1), and a 1 um finger had too little Metal2 (M2.d). The bulk via now sits
+  on the ring corner, the straps stay 0.4 w - 0.25 um from the middle of the
+  finger, and 1 um fingers get a Metal2 pad.
+- Magic's netlist holds a device for every finger, some 850. With it the wake
+  bench at tt did not finish within its 20 minutes (3.5 minutes on the
+  schematic), and the op-amp's stab bench took about 10 minutes a corner.
+  scripts/merge_fingers.tcl merges the fingers into the schematic's instances,
+  48 devices, so that each instance keeps its own mismatch draw. On the layout
+  before the latest size changes, the merged and Magic's netlists gave 48.1 and
+  48.2 deg worst phase margin and 87.6 and 88.9 MHz at ff_cold. The stab bench
+  now takes about half a minute a corner. The wake bench at tt took about 9
+  minutes with the extracted op-amp, against 3.5 minutes on the schematic, and
+  gave 513 ns.
+
+Loop on the extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stab bench of signoff/opamp.toml runs the op-amp alone with its divider and
+feed-forward, the PA load and the inductor. Its bias current comes from a 10 uA
+source with 10 Mohm across it, and ISENSE is held at OUT through 50 ohm. The loop
+is broken and measured as in the whole-modulator stab bench, worst of nine points.
+Run of ``signoff run signoff/opamp.toml`` on this commit, extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - UGB, extracted (MHz)
+     - UGB, schematic (MHz)
+     - PM, extracted (deg)
+     - PM, schematic (deg)
+   * - tt
+     - 67.4
+     - 59.3
+     - 54.0
+     - 59.8
+   * - ss_cold
+     - 66.7
+     - 58.9
+     - 47.7
+     - 56.3
+   * - ss_hot
+     - 51.1
+     - 45.6
+     - 62.9
+     - 67.2
+   * - ff_cold
+     - 84.1
+     - 73.2
+     - 46.9
+     - 53.2
+   * - ff_hot
+     - 62.6
+     - 55.0
+     - 57.5
+     - 60.2
+
+The schematic figures are ``signoff sim --schematic`` runs of the same bench. The
+phase margin falls by about 6 deg from the schematic at ff_cold. Magic's
+netlist sets pre_layout=0 on every MOS, and the kit's model then drops its own
+estimate of gate overlap and fringe charge (lov, cfrw and dlq), which the
+extraction does not put back as wiring. Hand runs at ff_cold of the merged
+netlist with the wiring capacitors removed gave 95.2 MHz and 47.9 deg, and with
+pre_layout=1 as well 73.2 MHz and 53.1 deg, the schematic's figures. The wiring
+itself costs about 1 deg. The compensation was sized on the schematic and has
+not been changed for the layout.
+
+The planted layout fault (tests/faults/mirror_over_out.patch) runs the mirror net
+on TopMetal1 along the output bus, which adds 153 fF from mirror to OUT. It costs
+2.7 to 3.0 deg at every corner (tt 51.2, ss_cold 45.0, ss_hot 60.2, ff_cold 43.9
+and ff_hot 54.7 deg). signoff counts no fault on a row that already fails, so the
+fault is listed as open until loop_pm passes.
+
 CPU time
 --------
 

@@ -37,8 +37,10 @@ a sequencer on the 1.2 V standard cells wakes bias, op-amp and buck in turn.
 
 ## Results
 
-Figures from `signoff run signoff/etsm.toml` on this commit's netlists: schematic, with
-estimated wire loads, no layout yet. The
+The first table holds the figures of the last whole run of `signoff run signoff/etsm.toml`,
+which was made on the schematic netlists with estimated wire loads, before the op-amp was
+drawn. The op-amp is now drawn, and every whole-modulator bench simulates its extracted
+layout in place of its schematic, but the whole run has not been repeated yet. The
 sequencer runs event-driven in the whole-modulator benches (track, wake, pd, quiescent) and
 as transistors in the logic bench. "Worst" is the worst of tt, ss_cold, ss_hot, ff_cold and
 ff_hot unless the row names one corner.
@@ -69,6 +71,24 @@ target 75 to 111 ns before the buck is released at every corner. Outside tt the 
 fails on ripple. OUT's ripple runs from 1.569 to 1.609 V at ss_cold, so it leaves the
 20 mV band on every switching cycle.
 
+The second table comes from the extracted layout of the op-amp. The op-amp rows are the
+run of `signoff run signoff/opamp.toml` on this commit, the op-amp alone with its divider,
+feed-forward, PA load and inductor (doc/notes.rst, Op-amp layout). The whole-modulator rows
+are single `signoff sim signoff/etsm.toml BENCH --corner tt` runs with the extracted op-amp
+in the modulator.
+
+| row | figure | limit | tt | worst | at | status |
+|---|---|---|---|---|---|---|
+| drc | kit KLayout decks, op-amp cell | no error | | 0 | | met |
+| lvs | op-amp layout against cells/opamp.spice | match | | match | | met |
+| area_um2 | op-amp cell | | | 258,540 um2 | | |
+| wiring_fF | extracted wiring capacitance | | | 8,133 fF | | |
+| loop_ugb (op-amp alone) | loop unity-gain frequency, worst of nine points | at least 60 MHz | 67.4 MHz | 51.1 MHz | ss_hot | missed at ss_hot |
+| loop_pm (op-amp alone) | loop phase margin, worst of nine points | at least 50 deg | 54.0 deg | 46.9 deg | ff_cold | missed at ss_cold and ff_cold |
+| loop_ugb (modulator) | stab bench | at least 60 MHz | 65.6 MHz | | tt | met at tt |
+| loop_pm (modulator) | stab bench | at least 50 deg | 55.2 deg | | tt | met at tt |
+| wake_time (modulator) | wake bench | at most 1000 ns | 513 ns | | tt | met at tt |
+
 Every row that is not met stands in signoff/pending with its reason, and so does every part
 of the specification that is not built yet.
 
@@ -90,14 +110,16 @@ of the specification that is not built yet.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice with
 its Icarus co-simulation (d_cosim, ivlng), Icarus Verilog, Yosys, tclsh with tcllib, GNU
-make and patch, and the IHP SG13G2 kit under
+make and patch, Magic (the op-amp layout), KLayout (`make plot` only), and the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Debian packages that are missing.
 
 | command | what it does |
 |---|---|
 | `make` | synthesises the sequencer onto the sg13g2 standard cells, writes its SPICE netlist and compiles its Icarus image |
 | `make sim` | runs the whole modulator at tt on the 10 MHz envelope and prints its figures |
-| `make test` | runs the unit tests, then `signoff run signoff/etsm.toml` whole |
+| `make layout` | draws the op-amp in Magic (build/layout/opamp.gds), extracts it and merges its fingers |
+| `make plot` | redraws doc/opamp_layout.png from the built layout with KLayout |
+| `make test` | builds the layout, runs the unit tests, then `signoff run signoff/etsm.toml` and `signoff run signoff/opamp.toml` whole |
 | `make cases` | writes the envelope targets in tests/cases again |
 
 `signoff run` ends in one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
@@ -109,9 +131,10 @@ prints first.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level etsm.spice |
+| layout/ | the op-amp's layout script in Magic Tcl, and the plot script |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks, one a bench, and the board around the modulator |
 | scripts/ | Tcl: synthesis, netlist conversion, envelope generator |
-| signoff/ | the configuration, the locked limits and the open items |
+| signoff/ | the configurations (etsm.toml for the modulator, opamp.toml for the drawn op-amp), the locked limits and the open items |
 | tests/ | unit tests, their cases and the planted faults |
 | doc/ | design review, design notes |
