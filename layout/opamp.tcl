@@ -31,15 +31,6 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vias from metal2 up to the given metal, centred on one point.
-proc stack {x y top} {
-    set via {3 via2 4 via3 5 via4}
-    for {set level 3} {$level <= $top} {incr level} {
-        square [dict get $via $level] $x $y 0.2
-        if {$level < $top} {square metal$level $x $y 0.4}
-    }
-}
-
 # Place a generated device with its centre at x, y.
 proc place {name device parameters x y} {
     box values 0 0 0 0
@@ -204,7 +195,6 @@ proc extent_of {item} {
         res   {lassign $item kind name w l nets; return [res_extent $w $l]}
         snake {lassign $item kind name w l bars nets; return [snake_extent $w $l $bars]}
         cap   {lassign $item kind name w l nets; return [cap_extent $w $l]}
-        gap   {lassign $item kind height; return [list 0 0 0 $height]}
     }
 }
 
@@ -215,7 +205,6 @@ proc draw_item {item x y} {
         res   {lassign $item kind name w l nets; return [res_draw $name $w $l $nets $x $y]}
         snake {lassign $item kind name w l bars nets; return [snake_draw $name $w $l $bars $nets $x $y]}
         cap   {lassign $item kind name w l nets; return [cap_draw $name $w $l $nets $x $y]}
-        gap   {return {}}
     }
 }
 
@@ -308,7 +297,7 @@ foreach net $tracks {
 set channel_top 0.0
 set channel_bottom [expr {$y - 1.0}]
 
-# ENTER THE DEVICES
+# TOP CELL
 load opamp
 select top cell
 box values 0 0 0 0

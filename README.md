@@ -88,6 +88,7 @@ in the modulator.
 | loop_ugb (modulator) | stab bench | at least 60 MHz | 65.6 MHz | | tt | met at tt |
 | loop_pm (modulator) | stab bench | at least 50 deg | 55.2 deg | | tt | met at tt |
 | wake_time (modulator) | wake bench | at most 1000 ns | 513 ns | | tt | met at tt |
+| opamp_offset (own) | offset at ENV, one sigma of 20 samples | at most 0.8 mV | 0.735 mV | | tt | met |
 
 Every row that is not met stands in signoff/pending with its reason, and so does every part
 of the specification that is not built yet.
