@@ -393,8 +393,9 @@ The two rows use alternate column sites, so their columns never meet. VDD, VSS
 and OUT are 8 um buses with TopMetal1 and TopMetal2 over their Metal5.
 
 - The input pair is common-centroid in two rows (1A 2A 2B 1B over 2C 1C 1D 2D).
-- Each half of XMPO and XMNO is a block of fingers. The replica fingers sit
-  between the halves with a dummy on either side, and the arrays end in dummies.
+- XMPO is four blocks of 50 fingers in two rows and XMNO two blocks of 50. The
+  replica fingers sit between the halves with a dummy on either side, and the
+  arrays end in dummies.
 - The divider is four bars, interleaved up, down, up, down.
 - XCAB is four 65 um units, because one MIM may hold at most 5625 um2 (MIM.g).
 
@@ -420,8 +421,8 @@ Failures met on the way:
 - A bulk via next to the guard-ring corner left a 0.14 um Metal1 notch (M1.b), a
   drain via at the end of the generator's via1 array lacked its Metal2 end cap
   (V2.c1), and a 1 um finger had too little Metal2 (M2.d). The bulk via now sits
-  on the ring corner, the straps stay 0.4 w - 0.25 um from the middle of the
-  finger, and 1 um fingers get a Metal2 pad.
+  on the ring corner, drain and source vias stay within 0.4 w - 0.25 um of the
+  middle of the finger, and 1 um fingers get a Metal2 pad.
 - Magic's netlist holds a device for every finger, some 850. With it the wake
   bench at tt did not finish within its 20 minutes (3.5 minutes on the
   schematic), and the op-amp's stab bench took about 10 minutes a corner.
