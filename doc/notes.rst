@@ -432,8 +432,10 @@ Failures met on the way:
   48.2 deg worst phase margin and 87.6 and 88.9 MHz at ff_cold. The stab bench
   now takes about half a minute a corner. The wake bench at tt took about 9
   minutes with the extracted op-amp, against 3.5 minutes on the schematic, and
-  gave 513 ns. The offset row at tt gave 0.735 mV one sigma over its 20 samples
-  (0.756 mV on the schematic).
+  gave 513 ns. The track bench at tt took 17.4 minutes (9.3 on the schematic) and
+  gave 34.8 mV RMS error, 17.5% op-amp current and 65.4% efficiency, with a
+  fitted lag of 2.07 ns. The offset row at tt gave 0.735 mV one sigma over its 20
+  samples (0.756 mV on the schematic).
 
 Loop on the extracted cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -87,6 +87,9 @@ in the modulator.
 | loop_pm (op-amp alone) | loop phase margin, worst of nine points | at least 50 deg | 54.0 deg | 46.9 deg | ff_cold | missed at ss_cold and ff_cold |
 | loop_ugb (modulator) | stab bench | at least 60 MHz | 65.6 MHz | | tt | met at tt |
 | loop_pm (modulator) | stab bench | at least 50 deg | 55.2 deg | | tt | met at tt |
+| track_error (modulator) | RMS tracking error, 10 MHz envelope | at most 60 mV | 34.8 mV | | tt | met at tt |
+| opamp_current (modulator) | op-amp RMS current over load RMS current | at most 35% | 17.5% | | tt | met at tt |
+| efficiency (modulator) | load power over 3.3 V supply power | at least 50% | 65.4% | | tt | met at tt |
 | wake_time (modulator) | wake bench | at most 1000 ns | 513 ns | | tt | met at tt |
 | opamp_offset (own) | offset at ENV, one sigma of 20 samples | at most 0.8 mV | 0.735 mV | | tt | met |
 
