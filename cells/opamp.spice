@@ -60,9 +60,9 @@ XMNO out gn vss vss sg13_hv_nmos w=1300u l=0.45u ng=100        ; 60 mA at 0.5 V 
 
 * MILLER COMPENSATION
 XCCP millerp gp cap_cmim w=51.5u l=51.5u                        ; 4.0 pF, phase margin at +60 mA and ff_cold
-XRZP out millerp vss rppd w=10u l=16u                          ; zero near the load pole
+XRZP out millerp vss rppd w=10u l=12u                          ; zero placed for phase margin on the extracted cell at ff_cold
 XCCN millern gn cap_cmim w=36u l=36u                            ; 2.0 pF
-XRZN out millern vss rppd w=10u l=20u
+XRZN out millern vss rppd w=10u l=15u
 
 * REPLICA AT 1:100
 XMPR isense gp vdd vdd sg13_hv_pmos w=50u l=0.4u ng=2           ; two fingers of the output PMOS

@@ -556,7 +556,7 @@ The stab bench of signoff/opamp.toml runs the op-amp alone with its divider and
 feed-forward, the PA load and the inductor. Its bias current comes from a 10 uA
 source with 10 Mohm across it, and ISENSE is held at OUT through 50 ohm. The loop
 is broken and measured as in the whole-modulator stab bench, worst of nine points.
-Run of ``signoff run signoff/opamp.toml`` on this commit, extracted layout:
+First run of ``signoff run signoff/opamp.toml``, extracted layout, with the compensation as sized on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -599,14 +599,73 @@ estimate of gate overlap and fringe charge (lov, cfrw and dlq), which the
 extraction does not put back as wiring. Hand runs at ff_cold of the merged
 netlist with the wiring capacitors removed gave 95.2 MHz and 47.9 deg, and with
 pre_layout=1 as well 73.2 MHz and 53.1 deg, the schematic's figures. The wiring
-itself costs about 1 deg. The compensation was sized on the schematic and has
-not been changed for the layout.
+itself costs about 1 deg.
+
+The phase margin is lowest at +-60 mA, where the output stage's transconductance
+roughly doubles and the loop crosses near 150 MHz. The Miller zero resistors were
+therefore resized on the extracted netlist, with the stab bench of
+signoff/opamp.toml at ff_cold and ss_cold (schematic and layout changed together):
+
+.. list-table::
+   :header-rows: 1
+
+   * - XCCP, XCCN, XRZP, XRZN
+     - ff_cold UGB, PM
+     - ss_cold UGB, PM
+   * - 4.0 pF, 2.0 pF, 16 um, 20 um (first cut)
+     - 84.1 MHz, 46.9 deg
+     - 66.7 MHz, 47.7 deg
+   * - Cc 17% larger
+     - 80.2 MHz, 51.6 deg
+     - 63.4 MHz, 50.0 deg
+   * - Cc 36% larger
+     - 76.6 MHz, 55.5 deg
+     - operating point failed
+   * - 24 um, 30 um
+     - 95.0 MHz, 29.9 deg
+     - 78.7 MHz, 26.4 deg
+   * - 14 um, 17.5 um
+     - 81.8 MHz, 50.1 deg
+     - 64.3 MHz, 54.2 deg
+   * - 12 um, 15 um (kept)
+     - 79.8 MHz, 51.9 deg
+     - 62.2 MHz, 59.4 deg
+   * - 10 um, 12.5 um
+     - 78.1 MHz, 52.4 deg
+     - 60.5 MHz, 61.7 deg
+
+With 12 and 15 um, ``signoff run signoff/opamp.toml`` gives zero DRC errors, an
+LVS match and, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - UGB (MHz)
+     - PM (deg)
+   * - tt
+     - 63.8
+     - 59.8
+   * - ss_cold
+     - 62.2
+     - 59.4
+   * - ss_hot
+     - 48.6
+     - 67.5
+   * - ff_cold
+     - 79.8
+     - 51.9
+   * - ff_hot
+     - 60.5
+     - 58.5
+
+loop_pm is met at every corner. loop_ugb misses at ss_hot only, 2.5 MHz lower than
+with the first zeros, and stays open with the schematic's row.
 
 The planted layout fault (tests/faults/mirror_over_out.patch) runs the mirror net
-on TopMetal1 along the output bus, which adds 153 fF from mirror to OUT. It costs
-2.7 to 3.0 deg at every corner (tt 51.2, ss_cold 45.0, ss_hot 60.2, ff_cold 43.9
-and ff_hot 54.7 deg). signoff counts no fault on a row that already fails, so the
-fault is listed as open until loop_pm passes.
+on TopMetal1 along the output bus, which adds 153 fF from mirror to OUT. With the
+first zeros it cost 2.7 to 3.0 deg at every corner. With the present ones the
+fault run reads 49.4 deg at ff_cold, so loop_pm catches it there.
 
 CPU time
 --------

@@ -376,7 +376,7 @@ stack bottom [list [nmos XMB4 5 2 1 {pcas nbias vss vss}] [nmos XMB7 1 2 1 {ncas
 stack bottom [list [nmos XMB11 3.38 0.45 1 {nstack nstack vss vss}] [nmos XMB12 1.18 0.45 1 {nab nab nstack vss}]]
 
 # MILLER ZEROS
-stack bottom [list [list res XRZP 10 16 {out millerp}] [list res XRZN 10 20 {out millern}]]
+stack bottom [list [list res XRZP 10 12 {out millerp}] [list res XRZN 10 15 {out millern}]]
 
 # GAIN-2 DIVIDER
 # Each arm is two 100 um bars in series, interleaved up, down, up, down.
