@@ -604,7 +604,9 @@ itself costs about 1 deg.
 The phase margin is lowest at +-60 mA, where the output stage's transconductance
 roughly doubles and the loop crosses near 150 MHz. The Miller zero resistors were
 therefore resized on the extracted netlist, with the stab bench of
-signoff/opamp.toml at ff_cold and ss_cold (schematic and layout changed together):
+signoff/opamp.toml at ff_cold and ss_cold. The sweep changed the values in the
+schematic and in the extracted netlist together, and only the kept values were
+then drawn:
 
 .. list-table::
    :header-rows: 1
