@@ -6,7 +6,7 @@ KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG = signoff/etsm.toml
 
-.PHONY: all seq cases sim unit test clean
+.PHONY: all seq cases sim unit test crossed clean
 
 all: seq
 
@@ -39,6 +39,23 @@ cases:
 # WHOLE MODULATOR AT THE TYPICAL CORNER
 sim: all
 	signoff sim $(CONFIG) track --corner tt
+
+# CROSSED CORNERS
+# Block benches at the crossings in benches/crossed.toml, two runs at a time, outside CI.
+# A run that stops does not stop the others. The table writes it as a failure and then
+# exits non-zero. Mismatch samples are left out, because replica_corners holds the ratio.
+CROSSED_CONFIG = benches/crossed.toml
+CROSSED_BENCHES = startup stab replica hyscomp zcd buck lvlshift logic
+CROSSED_CORNERS = $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && /^name/ {gsub(/"/, "", $$3); print $$3; corner = 0}' $(CROSSED_CONFIG))
+
+crossed: all
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
+	xargs -n 2 -P 2 sh -c '/usr/bin/time -f "%U %S" -o build/crossed/$$0.$$1.time \
+	signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out build/crossed/$$0.$$1 \
+	> build/crossed/$$0.$$1.log 2>&1 || true'
+	tclsh scripts/crossed_table.tcl build/crossed "$(CROSSED_BENCHES)" "$(CROSSED_CORNERS)" build/crossed/table.txt
 
 unit:
 	tclsh tests/run.tcl
