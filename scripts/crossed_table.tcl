@@ -140,8 +140,7 @@ foreach bench $benches {
         set found [run_figures [file join $stem spec $bench $corner run.log]]
         lassign [run_rows $console $corner] verdicts unread
 
-        set state ok
-        set reason ""
+        set state FAILED
         if {![file exists $stem.log]} {
             set state "not run"
             set reason "no console output"
@@ -149,10 +148,12 @@ foreach bench $benches {
             set reason "unread line '[lindex $unread 0]'"
         } elseif {[dict size $found] == 0 || [lsearch -exact [lmap {name row} $verdicts { dict get $row verdict }] FAILED] >= 0} {
             set reason [run_reason $console $bench $corner]
+            if {$reason eq ""} { set reason "no figure" }
         } elseif {![string match "*Not a sign-off.*" $console]} {
             set reason "console output ends early"
+        } else {
+            set state ok
         }
-        if {$state eq "ok" && $reason ne ""} { set state FAILED }
         dict set states $corner $state
         if {$state ne "ok"} {
             lappend reasons "$corner: $state, $reason"
@@ -167,10 +168,6 @@ foreach bench $benches {
             dict set cpu $corner unknown
         }
 
-        # A failed run is void, so what it printed is not shown.
-        if {$state ne "ok"} {
-            set found [dict map {name value} $found { set value FAILED }]
-        }
         dict for {name value} $found {
             if {$name ni $figure_names} { lappend figure_names $name }
             dict set figures $name $corner $value
@@ -197,11 +194,14 @@ foreach bench $benches {
             }
         }
     }
+    # A failed run is void, so what it printed is not shown.
     foreach corner $corners {
         set state [dict get $states $corner]
         foreach name $figure_names {
-            if {![dict exists $figures $name $corner]} {
-                dict set figures $name $corner [expr {$state eq "ok" ? "missing" : $state}]
+            if {$state ne "ok"} {
+                dict set figures $name $corner $state
+            } elseif {![dict exists $figures $name $corner]} {
+                dict set figures $name $corner missing
             }
         }
     }
