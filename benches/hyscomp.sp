@@ -2,9 +2,12 @@ hyscomp testbench: replica-sensed hysteresis comparator at OUT = 0.5, 1.6 and 2.
 .option num_threads=1
 
 * SUPPLY AND ENABLES
-VDD vdd 0 {vdd}
+* The run starts from the zero state with the supplies ramped in 20 ns. In power-down
+* most conveyor nodes hang on leakage, and the operating point failed at sf, 3.6 V
+* and -20 C.
+VDD vdd 0 PWL(0 0 20n {vdd})
 VENR enr 0 PWL(0 0 300n 0 301n {vdd})
-VENBR enbr 0 PWL(0 {vdd} 300n {vdd} 301n 0)
+VENBR enbr 0 PWL(0 0 20n {vdd} 300n {vdd} 301n 0)
 REN enr en 1k
 RENB enbr enb 1k
 
@@ -16,7 +19,7 @@ RENB enbr enb 1k
 
 * ONE COMPARATOR FOR EACH OUTPUT VOLTAGE
 .subckt hyscell q en enb vdd params: level=1.6
-VOUT outs 0 {level}
+VOUT outs 0 PWL(0 0 20n {level})
 ROUT outs out 1
 VSUP vdd vddc 0
 VTHP vdd thpr 0
@@ -46,8 +49,8 @@ X3 q3 en enb vdd hyscell level=2.5
 
 .control
 set num_threads=1
-tran 0.2n 2650n
-let vh = v(vdd)[0]/2
+tran 0.2n 2650n uic
+let vh = v(vdd)[length(v(vdd)) - 1]/2
 let failed = 0
 
 * OUT LEVEL 1

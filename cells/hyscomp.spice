@@ -41,7 +41,7 @@ XMAD2 abp en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 * Cascodes hold the drains of the output devices and of their copies at the
 * same voltage, so the copy ratio does not move with OUT.
 XMON nm gn vss vss sg13_hv_nmos w=50u l=0.5u ng=10 $ 250 uA with 0.3 V across it
-XMONC isense vbcn nm vss sg13_hv_nmos w=50u l=0.5u ng=10 $ saturated down to ISENSE = 0.5 V
+XMONC isense vbcn nm vss sg13_hv_nmos w=100u l=0.5u ng=20 $ saturated down to ISENSE = 0.5 V, sinks 0.6 mA at ss and -20 C
 XMOP np gp vdd vdd sg13_hv_pmos w=80u l=0.4u ng=16 $ 250 uA with 0.3 V across it
 XMOPC isense vbcp np vdd sg13_hv_pmos w=80u l=0.4u ng=16 $ saturated up to ISENSE = VDD - 0.6 V
 XCCN isense gn cap_cmim w=8u l=8u $ 100 fF Miller
@@ -57,11 +57,11 @@ XMCD1 vbcn enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMCD2 vbcp en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 
 XMCNS ns1 gn vss vss sg13_hv_nmos w=10u l=0.5u ng=2 $ 1/5 of XMON, finger for finger
-XMCNSC setsense vbcn ns1 vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMCNSC setsense vbcn ns1 vss sg13_hv_nmos w=20u l=0.5u ng=4 $ 1/5 of XMONC
 XMCPS ps1 gp vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4 $ 1/5 of XMOP
 XMCPSC setsense vbcp ps1 vdd sg13_hv_pmos w=16u l=0.4u ng=4
 XMCNR nr1 gn vss vss sg13_hv_nmos w=10u l=0.5u ng=2
-XMCNRC resetsense vbcn nr1 vss sg13_hv_nmos w=10u l=0.5u ng=2
+XMCNRC resetsense vbcn nr1 vss sg13_hv_nmos w=20u l=0.5u ng=4
 XMCPR pr1 gp vdd vdd sg13_hv_pmos w=16u l=0.4u ng=4
 XMCPRC resetsense vbcp pr1 vdd sg13_hv_pmos w=16u l=0.4u ng=4
 
