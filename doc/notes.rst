@@ -380,6 +380,212 @@ each run on the row's 20 samples at tt (``signoff sim signoff/etsm.toml offset
 The row is met at 0.756 mV one sigma (range -1.70 to 0.81 mV), and the phase
 margin at ff_cold is 50.4 deg on the stab bench (schematic).
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with 3.0 V and wcs passives, and fast
+transistors with 3.6 V and bcs passives. ``make crossed`` runs each block's
+shortest bench at eight crossings that the specification's ranges allow, two
+runs at a time, and writes build/crossed/table.txt with each bench's figures and
+signoff's verdict on every row that holds them. benches/crossed.toml includes the
+sign-off configuration, so the locked rows and our own rows judge the figures,
+and it adds the block benches that the sign-off does not run (hyscomp, zcd, buck
+and lvlshift) with the architecture's block budgets as rows. It lies outside
+signoff/, so CI does not run it. The whole-modulator decks (track, wake, pd and
+quiescent) are not run at the crossings. Mismatch samples are left out, so the
+replica is held by replica_corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - VDD
+     - temperature
+     - passives
+     - VDDL
+   * - ss_cold_3v0_bcs
+     - ss
+     - 3.0 V
+     - -20 C
+     - bcs
+     - 1.08 V
+   * - ff_cold_3v0_bcs
+     - ff
+     - 3.0 V
+     - -20 C
+     - bcs
+     - 1.32 V
+   * - ff_cold_3v0_wcs
+     - ff
+     - 3.0 V
+     - -20 C
+     - wcs
+     - 1.32 V
+   * - ff_hot_3v0_wcs
+     - ff
+     - 3.0 V
+     - 85 C
+     - wcs
+     - 1.32 V
+   * - ss_cold_3v6
+     - ss
+     - 3.6 V
+     - -20 C
+     - wcs
+     - 1.08 V
+   * - ss_hot_3v6_bcs
+     - ss
+     - 3.6 V
+     - 85 C
+     - bcs
+     - 1.08 V
+   * - sf_cold_3v6
+     - sf
+     - 3.6 V
+     - -20 C
+     - typical
+     - 1.08 V
+   * - fs_hot_3v0
+     - fs
+     - 3.0 V
+     - 85 C
+     - typical
+     - 1.32 V
+
+VDDL sits at the far end from VDD, so the level shifters see 1.08 V against
+3.6 V. ff_cold keeps bcs passives at 3.0 V as well, because the locked ff_cold
+has the least phase margin. sf at 3.6 V and -20 C gives the shifters their
+weakest pull-down against their strongest latch, and fs at 3.0 V and 85 C the
+weakest output and power PMOS.
+
+The recorded run is ``make crossed`` of 20 December 2026 on commit 2e05d6d
+(main at 3daff0b merged), schematic with estimated wire loads. All 64 runs
+finished, in 51.3 CPU minutes and 27 minutes of wall time. A figure without a
+mark meets its row.
+
+.. table::
+
+   ========  =================  ===========  ===============  ===============  ===============  ==============  ===========  ==============  ===========  ===========
+   bench     row                limit        ss_cold_3v0_bcs  ff_cold_3v0_bcs  ff_cold_3v0_wcs  ff_hot_3v0_wcs  ss_cold_3v6  ss_hot_3v6_bcs  sf_cold_3v6  fs_hot_3v0
+   ========  =================  ===========  ===============  ===============  ===============  ==============  ===========  ==============  ===========  ===========
+   startup   bias_startup       max 200 ns   37.8             36.5             42.2             46.4            41.2         39.6            37.7         43.8
+   startup   bias_current       max 300 uA   22.4             21.7             16.3             20.3            18.1         30.5            20.8         23.6
+   stab      loop_ugb           min 60 MHz   58.9 missed      62.4             47.6 missed      45.2 missed     53.1 missed  66.1            62.9         50.7 missed
+   stab      loop_pm            min 50 deg   53.3             52.3             61.9             64.6            60.8         53              54.8         60.5
+   replica   replica_corners    max 15 %     0.833            0.912            0.924            0.72            0.9          0.706           0.927        0.693
+   hyscomp   comparator_delay   max 4 ns     2.61             2.33             2.3              2.73            2.48         2.96            2.29         2.94
+   hyscomp   conveyor_current   max 0.5 mA   0.258            0.29             0.29             0.277           0.32         0.302           0.34         0.263
+   zcd       zcd_trip           -5 to 5 mA   4.85             4.45             4.49             5.18 missed     4.64         5.16 missed     4.32         5.34 missed
+   zcd       zcd_current        max 100 uA   83               87.3             86.7             86.3            88.5         88.5            91.1         84.8
+   buck      dead_time_min      min 0.5 ns   0.773            0.689            0.701            0.927           0.679        0.874           0.673        0.932
+   buck      dead_time_max      max 2 ns     1.05             0.786            0.796            0.968           0.917        1.07            0.734        1.13
+   buck      gate_edge          max 1 ns     0.618            0.571            0.563            0.731           0.56         0.716           0.56         0.731
+   buck      ron_pmos           max 0.8 ohm  0.617            0.379            0.379            0.464           0.579        0.68            0.362        0.633
+   buck      ron_nmos           max 0.5 ohm  0.294            0.259            0.259            0.372           0.273        0.383           0.265        0.386
+   lvlshift  shifter_delay      max 5 ns     1.24             0.751            0.784            0.949           1.24         1.38            1.07         1.06
+   lvlshift  shifter_no_vddl    max 0.3 V    2.6e-12          1.7e-09          1.7e-09          5.1e-08         4.8e-12      5.3e-09         1.3e-09      8.3e-09
+   lvlshift  shifter_ramp_peak  max 300 mV   14.5             11.4             11.3             10.9            14.6         14.4            12.7         12.6
+   lvlshift  shifter_late_peak  max 300 mV   14.5             11.4             11.3             10.9            14.6         14.4            12.7         12.6
+   lvlshift  shifter_vddl_loss  max 0.3 V    2.1e-12          1.6e-09          1.6e-09          1.6e-08         4.3e-12      1.4e-09         1.3e-09      1.2e-09
+   logic     logic_errors       max 0        0                0                0                0               0            0               0            0
+   ========  =================  ===========  ===============  ===============  ===============  ==============  ===========  ==============  ===========  ===========
+
+- loop_ugb misses at both slow crossings, 58.9 MHz at ss_cold_3v0_bcs and
+  53.1 MHz at ss_cold_3v6, as it does at the locked slow corners. It also misses
+  with fast transistors and wcs capacitors at 3.0 V (47.6 MHz cold, 45.2 MHz
+  hot) and at fs_hot_3v0 (50.7 MHz). The UGB follows the capacitors more than
+  the transistors. At 3.0 V and -20 C, fast transistors give 62.4 MHz with bcs
+  capacitors and 47.6 MHz with wcs, while slow transistors with wcs (the locked
+  ss_cold) give 44.5 MHz. The op-amp is not changed for this, and
+  crossed-loop-ugb stays open.
+- The least phase margin is 52.3 deg, at ff_cold_3v0_bcs.
+- zcd_trip, an architecture budget, misses at the 0.5 mA/ns slope at
+  ff_hot_3v0_wcs, ss_hot_3v6_bcs and fs_hot_3v0 (5.18, 5.16 and 5.34 mA early).
+  At fs_hot_3v0 the trips run from 5.34 mA early to 4.86 mA late over the
+  slopes, so the spread is the detector's delay times the slope range and only
+  a faster detector can close it. It stays open as crossed-zcd-trip.
+- The level shifters are slowest at ss_hot_3v6_bcs (1.38 ns) and hold their
+  outputs below 51 nV without VDDL at every crossing.
+
+The first run (``make crossed`` of the same day on commit 3252eba, before the
+merge of main, which changed the op-amp's mirror, divider and feed-forward) gave
+the same figures for startup, zcd, buck, lvlshift and logic, and 0.71 to 0.95%
+on replica_corners. Its loop UGB was 61.5, 65.2, 49.6, 47.3, 69.2, 65.1 and
+53.0 MHz at ss_cold_3v0_bcs, ff_cold_3v0_bcs, ff_cold_3v0_wcs, ff_hot_3v0_wcs,
+ss_hot_3v6_bcs, sf_cold_3v6 and fs_hot_3v0, and its least phase margin 54.0 deg
+(ff_cold_3v0_bcs). Two runs stopped:
+
+- stab stopped at ss_cold_3v6. At OUT 1.6 V and +60 mA the AC analysis found no
+  operating point: gmin and source stepping failed, and the transient operating
+  point ended in 'timestep too small'. At +60 mA the replica drives 0.6 mA into
+  ISENSE, and the conveyor's sink cascode XMONC (50 um, gate at vbcn, about
+  1.0 V) passes only about 0.5 mA at ss and -20 C. The conveyor clipped, ISENSE
+  rose to 2.11 V against OUT at 1.60 V, and every node of its loop sat near a
+  rail. At 3.0 V (the locked ss_cold) it clipped as well (2.31 V) but
+  converged. With ISENSE tied to OUT, and at +30 and +45 mA, the point
+  converged at once (hand runs of the signoff deck). XMONC and the cascodes of its copies were doubled (100 um and
+  20 um, so the copy ratio stays 1/5). ISENSE now sits 4.3 mV from OUT at
+  +60 mA, the point converges with gmin stepping, and the PMOS side holds
+  -60 mA within about 5 mV. The comparator's delay moved from 2.68 to 2.61 ns at
+  ss_cold_3v0_bcs and its threshold error from 3.9 to 3.4%.
+- hyscomp stopped at sf_cold_3v6 at its first operating point, with the
+  comparators disabled. In power-down most conveyor nodes hang on leakage, which
+  at sf and -20 C leaves the matrix nearly singular. Each of the three
+  comparators converged alone, and the three together only through the
+  transient operating point. The bench now starts from the zero state with the
+  supplies ramped in 20 ns, as the whole-modulator decks do. Its power-down
+  current (ipd_ua, no row) now includes the settling of those nodes, 5 to 15 nA.
+
+After the conveyor change the comparator's sign-off benches were run again at
+the five locked corners on the merged commit (``signoff sim signoff/etsm.toml
+replica stab --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` and
+``signoff sim signoff/etsm.toml replica --corner tt``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - loop_ugb
+     - min 60 MHz
+     - 56.6 missed
+     - 44.5 missed
+     - 43.7 missed
+     - 72.3
+     - 66.3
+   * - loop_pm
+     - min 50 deg
+     - 58.2
+     - 63.6
+     - 65.7
+     - 50.3
+     - 52.6
+   * - replica_corners
+     - max 15%
+     - 0.81
+     - 0.85
+     - 0.65
+     - 1.00
+     - 0.80
+   * - replica_match, 20 samples
+     - max 15%
+     - 5.98
+     -
+     -
+     -
+     -
+
+The replica rows are met as before. The loop figures are those of the merged
+op-amp, whose UGB misses at tt and at the slow corners as etsm:spec:loop_ugb
+records, and the phase margin at ff_cold is 50.3 deg against the 50.4 deg given
+in the offset notes above.
+
 CPU time
 --------
 

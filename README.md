@@ -99,6 +99,7 @@ make and patch, and the IHP SG13G2 kit under
 | `make sim` | runs the whole modulator at tt on the 10 MHz envelope and prints its figures |
 | `make test` | runs the unit tests, then `signoff run signoff/etsm.toml` whole |
 | `make cases` | writes the envelope targets in tests/cases again |
+| `make crossed` | runs each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI, and writes build/crossed/table.txt |
 
 `signoff run` ends in one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every check that failed is on the list of open items, signoff/pending, which CI
