@@ -522,11 +522,12 @@ ss_hot_3v6_bcs, sf_cold_3v6 and fs_hot_3v0, and its least phase margin 54.0 deg
   ISENSE, and the conveyor's sink cascode XMONC (50 um, gate at vbcn, about
   1.0 V) passes only about 0.5 mA at ss and -20 C. The conveyor clipped, ISENSE
   rose to 2.11 V against OUT at 1.60 V, and every node of its loop sat near a
-  rail. At 3.0 V (the locked ss_cold) it clipped as well (2.31 V) but
-  converged. With ISENSE tied to OUT, and at +30 and +45 mA, the point
-  converged at once (hand runs of the signoff deck). XMONC and the cascodes of its copies were doubled (100 um and
-  20 um, so the copy ratio stays 1/5). ISENSE now sits 4.3 mV from OUT at
-  +60 mA, the point converges with gmin stepping, and the PMOS side holds
+  rail.
+  At 3.0 V (the locked ss_cold) it clipped as well (2.31 V) but converged. With
+  ISENSE tied to OUT, and at +30 and +45 mA, the point converged at once (hand
+  runs of the signoff deck). XMONC and the cascodes of its copies were doubled
+  (100 um and 20 um, so the copy ratio stays 1/5). ISENSE now sits 4.3 mV from
+  OUT at +60 mA, the point converges with gmin stepping, and the PMOS side holds
   -60 mA within about 5 mV. The comparator's delay moved from 2.68 to 2.61 ns at
   ss_cold_3v0_bcs and its threshold error from 3.9 to 3.4%.
 - hyscomp stopped at sf_cold_3v6 at its first operating point, with the
