@@ -7,7 +7,7 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/etsm.toml
 
-.PHONY: all seq layout plot cases sim wake-mismatch unit test clean
+.PHONY: all seq layout plot cases sim wake-mismatch crossed unit test clean
 
 all: seq
 
@@ -82,6 +82,23 @@ wake-mismatch: all build/wake_mismatch.toml
 	-signoff sim build/wake_mismatch.toml wake --corner tt --samples $(WAKE_SAMPLES) -j 2 --out $(WAKE_RUNS)
 	tclsh scripts/waketable.tcl $(WAKE_RUNS)/spec/wake $(WAKE_SAMPLES) 1000 > build/wake_mismatch.txt; \
 		status=$$?; cat build/wake_mismatch.txt; exit $$status
+
+# CROSSED CORNERS
+# Block benches at the crossings in benches/crossed.toml, two runs at a time, outside CI.
+# A run that stops does not stop the others. The table writes it as a failure and then
+# exits non-zero. Mismatch samples are left out, because replica_corners holds the ratio.
+CROSSED_CONFIG = benches/crossed.toml
+CROSSED_BENCHES = startup stab replica hyscomp zcd buck lvlshift logic
+CROSSED_CORNERS = $(shell awk '/^\[\[corner\]\]/ {corner = 1} corner && /^name/ {gsub(/"/, "", $$3); print $$3; corner = 0}' $(CROSSED_CONFIG))
+
+crossed: all
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo $$bench $$corner; done; done | \
+	xargs -n 2 -P 2 sh -c '/usr/bin/time -f "%U %S" -o build/crossed/$$0.$$1.time \
+	signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out build/crossed/$$0.$$1 \
+	> build/crossed/$$0.$$1.log 2>&1 || true'
+	tclsh scripts/crossed_table.tcl build/crossed "$(CROSSED_BENCHES)" "$(CROSSED_CORNERS)" build/crossed/table.txt
 
 unit:
 	tclsh tests/run.tcl
