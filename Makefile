@@ -67,9 +67,10 @@ sim: all
 # Outside CI. signoff samples only the benches of rows that have samples, so
 # build/wake_mismatch.toml adds one such row over the wake bench to the project's
 # configuration. Sample N runs in its own folder with .option seed=N and the kit's mismatch
-# libraries, two runs at a time. signoff also runs the bench once without mismatch, in the
+# libraries, WAKE_JOBS runs at a time. signoff also runs the bench once without mismatch, in the
 # folder tt beside the samples. The table, not signoff's verdict, decides the target.
 WAKE_SAMPLES = 10
+WAKE_JOBS = 2
 WAKE_RUNS = build/signoff/wake_mismatch
 
 build/wake_mismatch.toml: $(CONFIG)
@@ -78,8 +79,8 @@ build/wake_mismatch.toml: $(CONFIG)
 		'figure = "wake.t_wake_ns"' 'max = 1000' 'unit = "ns"' 'samples = $(WAKE_SAMPLES)' \
 		'about = "wake time over fixed-seed mismatch samples, outside the sign-off"' > $@
 
-wake-mismatch: all build/wake_mismatch.toml
-	-signoff sim build/wake_mismatch.toml wake --corner tt --samples $(WAKE_SAMPLES) -j 2 --out $(WAKE_RUNS)
+wake-mismatch: all layout build/wake_mismatch.toml
+	-signoff sim build/wake_mismatch.toml wake --corner tt --samples $(WAKE_SAMPLES) -j $(WAKE_JOBS) --out $(WAKE_RUNS)
 	tclsh scripts/waketable.tcl $(WAKE_RUNS)/spec/wake $(WAKE_SAMPLES) 1000 > build/wake_mismatch.txt; \
 		status=$$?; cat build/wake_mismatch.txt; exit $$status
 
