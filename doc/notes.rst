@@ -587,6 +587,42 @@ op-amp, whose UGB misses at tt and at the slow corners as etsm:spec:loop_ugb
 records, and the phase margin at ff_cold is 50.3 deg against the 50.4 deg given
 in the offset notes above.
 
+The comparator also acts in the whole modulator, so its track bench was run at
+the five locked corners on the same commit (``signoff sim signoff/etsm.toml track
+--corner tt,ss_hot,ss_cold,ff_cold,ff_hot``, schematic). Its three rows are met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - RMS tracking error
+     - max 60 mV
+     - 34.8
+     - 41.9
+     - 44.9
+     - 27.7
+     - 28.9
+   * - op-amp current
+     - max 35%
+     - 19.3
+     - 23.6
+     - 24.2
+     - 18.3
+     - 18.2
+   * - efficiency
+     - min 50%
+     - 65.1
+     - 69.3
+     - 67.2
+     - 62.1
+     - 60.3
+
 CPU time
 --------
 
