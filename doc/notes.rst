@@ -589,7 +589,8 @@ in the offset notes above.
 
 The comparator also acts in the whole modulator, so its track bench was run at
 the five locked corners on the same commit (``signoff sim signoff/etsm.toml track
---corner tt,ss_hot,ss_cold,ff_cold,ff_hot``, schematic). Its three rows are met:
+--corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``, schematic). Its three rows
+are met:
 
 .. list-table::
    :header-rows: 1
