@@ -4,17 +4,7 @@
 # and its run folder in FOLDER. A missed row is a result. A run that printed no figure,
 # left a row unmeasured or a line unread has failed, and then the exit status is 1.
 
-proc fail {message} {
-    puts stderr "crossed_table: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} { return "" }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # FIGURES OF ONE RUN
 # The deck's own print lines read "name = value". Measures are padded and are left out.

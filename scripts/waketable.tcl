@@ -3,17 +3,7 @@
 # RUNS holds one folder a sample, NAME_sample_N for N = 1 to COUNT, each with the run.sp
 # and run.log that signoff leaves there.
 
-proc fail {message} {
-    puts stderr "waketable: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path r} channel]} { return "" }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # ONE SAMPLE
 # Returns seed, wake time, OUT's low and high excursions and the reason for a failure,
