@@ -492,6 +492,105 @@ middle is the mean of its two ends.
   but over different netlists, so sample N of one is not the same part as
   sample N of the other.
 
+The target was run again after the offset changes, the Miller zeros and the
+conveyor change, with the extracted op-amp in the modulator (``make
+wake-mismatch WAKE_JOBS=3`` on 20 December 2026 at commit e09cdc5's netlists,
+37 minutes of wall time). The run without mismatch gave 513 ns, with OUT from
+15.1 mV below to 16.5 mV above 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - wake
+     - low
+     - high
+     - middle
+     - ripple
+     - verdict
+   * - 1
+     - 514 ns
+     - -13.1
+     - 16.3
+     - 1.6
+     - 29.4
+     - pass
+   * - 2
+     - 1482 ns
+     - -17.9
+     - 20.9
+     - 1.5
+     - 38.8
+     - fail, over 1000 ns
+   * - 3
+     - 536 ns
+     - -18.6
+     - 14.0
+     - -2.3
+     - 32.6
+     - pass
+   * - 4
+     - 513 ns
+     - -13.3
+     - 14.4
+     - 0.6
+     - 27.7
+     - pass
+   * - 5
+     - 512 ns
+     - -14.9
+     - 15.9
+     - 0.5
+     - 30.9
+     - pass
+   * - 6
+     - 512 ns
+     - -13.7
+     - 12.8
+     - -0.4
+     - 26.5
+     - pass
+   * - 7
+     - 514 ns
+     - -14.5
+     - 19.9
+     - 2.7
+     - 34.4
+     - pass
+   * - 8
+     - 513 ns
+     - -11.2
+     - 15.2
+     - 2.0
+     - 26.4
+     - pass
+   * - 9
+     - 1469 ns
+     - -19.5
+     - 20.2
+     - 0.4
+     - 39.6
+     - fail, over 1000 ns
+   * - 10
+     - 514 ns
+     - -13.5
+     - 17.4
+     - 2.0
+     - 30.9
+     - pass
+
+- Seeds 2 and 9 fail. OUT leaves the band by 0.9 and 0.2 mV on the spikes at
+  the switch edges, so the wake time reads the length of the run. The other
+  eight wake in 512 to 536 ns.
+- The middle of OUT's span now sits within 2.7 mV of 1.6 V, against 3.3 to
+  6.8 mV below it in the first run, because the systematic offset was halved.
+- The ripple is larger on the extracted op-amp, 26 to 40 mV peak to peak
+  against 19 to 31 mV. Between the edges OUT stays within about 3 mV of its
+  mean, and what remains are spikes of about 5 ns at the SW edges, one up and
+  one down, which read as an over-injection of the feed-forward on the extracted
+  loop. XCFF was chosen on the schematic and has not been tuned again on the
+  extracted netlist.
+
 Op-amp layout
 -------------
 
