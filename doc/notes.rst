@@ -494,8 +494,8 @@ middle is the mean of its two ends.
 
 The target was run again after the offset changes, the Miller zeros and the
 conveyor change, with the extracted op-amp in the modulator (``make
-wake-mismatch WAKE_JOBS=3`` on 20 December 2026 at commit e09cdc5's netlists,
-37 minutes of wall time). The run without mismatch gave 513 ns, with OUT from
+wake-mismatch WAKE_JOBS=3`` on 20 December 2026 at commit afefdc8,
+about 40 minutes of wall time). The run without mismatch gave 513 ns, with OUT from
 15.1 mV below to 16.5 mV above 1.6 V.
 
 .. list-table::
