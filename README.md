@@ -37,62 +37,49 @@ a sequencer on the 1.2 V standard cells wakes bias, op-amp and buck in turn.
 
 ## Results
 
-The first table holds the figures of the last whole run of `signoff run signoff/etsm.toml`,
-which was made on the schematic netlists with estimated wire loads, before the op-amp was
-drawn. The op-amp is now drawn, and every whole-modulator bench simulates its extracted
-layout in place of its schematic, but the whole run has not been repeated yet. The
+Figures from `make test` on a clean clone of this commit's netlists (`signoff run
+signoff/etsm.toml` and `signoff run signoff/opamp.toml`). The op-amp is the extracted
+layout in every bench. The other blocks are schematics with estimated wire loads. The
 sequencer runs event-driven in the whole-modulator benches (track, wake, pd, quiescent) and
 as transistors in the logic bench. "Worst" is the worst of tt, ss_cold, ss_hot, ff_cold and
 ff_hot unless the row names one corner.
 
 | row | figure | limit | tt | worst | at | status |
 |---|---|---|---|---|---|---|
-| function_typical | RMS tracking error, 10 MHz envelope | at most 60 mV | 40.4 mV | | tt | met |
-| track_error | RMS tracking error, 10 MHz envelope | at most 60 mV | 40.4 mV | 51.1 mV | ss_hot | met |
-| opamp_current | op-amp RMS current over load RMS current | at most 35% | 17.9% | 25.5% | ss_hot | met |
-| efficiency | load power over 3.3 V supply power | at least 50% | 64.9% | 59.2% | ff_hot | met |
-| loop_ugb | loop unity-gain frequency, worst of nine points | at least 60 MHz | 58.7 MHz | 45.0 MHz | ss_hot | missed at tt, ss_cold and ss_hot |
-| loop_pm | loop phase margin, worst of nine points | at least 50 deg | 60.8 deg | 51.7 deg | ff_cold | met |
+| function_typical | RMS tracking error, 10 MHz envelope | at most 60 mV | 34.9 mV | | tt | met |
+| track_error | RMS tracking error, 10 MHz envelope | at most 60 mV | 34.9 mV | 42.3 mV | ss_hot | met |
+| opamp_current | op-amp RMS current over load RMS current | at most 35% | 18.1% | 25.8% | ss_hot | met |
+| efficiency | load power over 3.3 V supply power | at least 50% | 65.3% | 59.8% | ff_hot | met |
+| loop_ugb | loop unity-gain frequency, worst of nine points | at least 60 MHz | 62.3 MHz | 47.8 MHz | ss_hot | missed at ss_cold and ss_hot |
+| loop_pm | loop phase margin, worst of nine points | at least 50 deg | 60.2 deg | 51.5 deg | ff_cold | met |
 | bias_startup | bias within 5% after enable or ramp | at most 200 ns | 40.9 ns | 47.7 ns | ss_hot | met |
-| wake_time | enable to OUT within 20 mV of 1.6 V | at most 1000 ns | 510 ns | 1498 ns | ff_cold | met at tt, missed at the other four |
-| pd_current | power-down current, CLK stopped | at most 2 uA | | 0.59 uA | ff_hot | met |
-| quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | 29.75 mW | | tt | met |
-| replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 6.1% | | tt | met |
-| pd_out_peak (own) | OUT's peak in power-down, VDDL 1 us after VDD | at most 100 mV | 64 mV | 72 mV | ss_cold | met |
+| wake_time | enable to OUT within 20 mV of 1.6 V | at most 1000 ns | 513 ns | 1496 ns | ff_cold | met at tt and ss_cold, missed at the other three |
+| pd_current | power-down current, CLK stopped | at most 2 uA | | 0.56 uA | ff_hot | met |
+| quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | 28.0 mW | | tt | met |
+| replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 8.0% | | tt | met |
+| pd_out_peak (own) | OUT's peak in power-down, VDDL 1 us after VDD | at most 100 mV | 64 mV | 73 mV | ss_cold | met |
 | logic_errors (own) | sequencer, shifters and VDDL detector on transistors | 0 | 0 | 0 | all | met |
 | replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
-| opamp_offset (own) | op-amp offset at ENV, 20 mismatch samples | at most 0.8 mV one sigma | 1.04 mV | | tt | missed |
+| opamp_offset (own) | op-amp offset at ENV, 20 mismatch samples | at most 0.8 mV one sigma | 0.72 mV | | tt | met |
 | model_agreement | model against transistors | at most 20% | | | | model not built yet |
 | seq rows | sequencer bench, reset test, flow | | | | | not built yet |
 
-The track bench also prints the lag and offset of a least-squares fit of OUT to its target
-and the RMS residual once they are removed: 2.43 ns and 5.6 mV at tt, 3.05 ns and 10.6 mV
-at ss_hot. The wake bench prints the buck's release against OUT. The op-amp holds OUT at its
-target 75 to 111 ns before the buck is released at every corner. Outside tt the wake row
-fails on ripple. OUT's ripple runs from 1.569 to 1.609 V at ss_cold, so it leaves the
-20 mV band on every switching cycle.
-
-The second table comes from the extracted layout of the op-amp. The op-amp rows are the
-run of `signoff run signoff/opamp.toml` on this commit, the op-amp alone with its divider,
-feed-forward, PA load and inductor (doc/notes.rst, Op-amp layout). The whole-modulator rows
-are single `signoff sim signoff/etsm.toml BENCH --corner tt` runs with the extracted op-amp
-in the modulator.
+The op-amp alone (signoff/opamp.toml), with its divider, feed-forward, PA load and inductor,
+its bias current from the bench and ISENSE held at OUT:
 
 | row | figure | limit | tt | worst | at | status |
 |---|---|---|---|---|---|---|
-| drc | kit KLayout decks, op-amp cell | no error | | 0 | | met |
-| lvs | op-amp layout against cells/opamp.spice | match | | match | | met |
-| area_um2 | op-amp cell | | | 258,540 um2 | | |
-| wiring_fF | extracted wiring capacitance | | | 8,133 fF | | |
-| loop_ugb (op-amp alone) | loop unity-gain frequency, worst of nine points | at least 60 MHz | 67.4 MHz | 51.1 MHz | ss_hot | missed at ss_hot |
-| loop_pm (op-amp alone) | loop phase margin, worst of nine points | at least 50 deg | 54.0 deg | 46.9 deg | ff_cold | missed at ss_cold and ff_cold |
-| loop_ugb (modulator) | stab bench | at least 60 MHz | 65.6 MHz | | tt | met at tt |
-| loop_pm (modulator) | stab bench | at least 50 deg | 55.2 deg | | tt | met at tt |
-| track_error (modulator) | RMS tracking error, 10 MHz envelope | at most 60 mV | 34.8 mV | | tt | met at tt |
-| opamp_current (modulator) | op-amp RMS current over load RMS current | at most 35% | 17.5% | | tt | met at tt |
-| efficiency (modulator) | load power over 3.3 V supply power | at least 50% | 65.4% | | tt | met at tt |
-| wake_time (modulator) | wake bench | at most 1000 ns | 513 ns | | tt | met at tt |
-| opamp_offset (own) | offset at ENV, one sigma of 20 samples | at most 0.8 mV | 0.735 mV | | tt | met |
+| drc | kit KLayout decks | no error | | 0 | | met |
+| lvs | layout against cells/opamp.spice | match | | match | | met |
+| area | op-amp cell | | | 258,540 um2 | | |
+| loop_ugb | loop unity-gain frequency, worst of nine points | at least 60 MHz | 63.8 MHz | 48.6 MHz | ss_hot | missed at ss_hot |
+| loop_pm | loop phase margin, worst of nine points | at least 50 deg | 59.8 deg | 51.9 deg | ff_cold | met |
+| mirror_over_out (fault) | mirror net run over the output bus | caught | | 49.4 deg | ff_cold | caught by loop_pm |
+
+Outside CI, `make crossed` ran each block's bench at eight crossed corners (schematic), and
+`make wake-mismatch` ran the wake bench at tt over 10 mismatch samples with the extracted
+op-amp, where 8 of 10 wake in 512 to 536 ns and 2 leave the band on the switching
+spikes. Their tables are in doc/notes.rst.
 
 Every row that is not met stands in signoff/pending with its reason, and so does every part
 of the specification that is not built yet.
