@@ -1012,6 +1012,93 @@ are met:
      - 62.1
      - 60.3
 
+Sign-off with the extracted op-amp
+----------------------------------
+
+``make test`` on a clean clone at commit afefdc8 (31 minutes on 8 cores, 208 CPU
+minutes; the spec check of signoff/etsm.toml alone took 28 minutes). The op-amp
+is the extracted layout in every bench, the other blocks are schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - tracking error (mV)
+     - 34.9
+     - 40.1
+     - 42.3
+     - 30.8
+     - 31.0
+   * - efficiency (%)
+     - 65.3
+     - 69.5
+     - 67.3
+     - 62.0
+     - 59.8
+   * - loop UGB (MHz)
+     - 62.3
+     - 48.7
+     - 47.8
+     - 80.3
+     - 73.7
+   * - phase margin (deg)
+     - 60.2
+     - 66.3
+     - 67.7
+     - 51.5
+     - 54.3
+   * - wake (ns)
+     - 513
+     - 365
+     - 1467
+     - 1496
+     - 1493
+   * - OUT after release, low and high (mV)
+     - -15.1, +16.5
+     - -16.8, +7.1
+     - -21.7, +10.9
+     - -32.5, +34.3
+     - -26.6, +26.5
+   * - bias start-up (ns)
+     - 40.9
+     - 43.5
+     - 47.7
+     - 34.8
+     - 38.7
+   * - replica ratio error (%)
+     - 0.81
+     - 0.85
+     - 0.65
+     - 1.00
+     - 0.80
+   * - OUT's peak in power-down (mV)
+     - 64.2
+     - 72.9
+     - 70.5
+     - 57.7
+     - 58.6
+
+The op-amp current share is 18.1% at tt and 25.8% at ss_hot, quiescent power
+28.0 mW at tt, power-down current 0.56 uA at ff_hot, the replica's worst of 20
+samples 8.0% and the offset 0.72 mV one sigma.
+
+- The wake waveforms were read (OUT, SW, the enables and VDD, written to a raw
+  file). The sequence is the same at every corner: bias at 140 ns, op-amp at
+  340 ns, buck at 540 ns, with OUT at its target about 110 ns before the buck's
+  release. On the extracted op-amp the feed-forward leaves an inverted square
+  and spikes of about 5 ns at the SW edges at ff_cold and ff_hot, and a triangle
+  at ss_hot, so the wake row is met at tt and ss_cold only. On the schematic it
+  was met at tt, ff_cold and ff_hot. The loop on the extracted cell is faster at
+  every corner, so the closed-loop inductance is smaller and the 120 fF chosen
+  on the schematic now injects too much at the fast corners.
+- The phase margin on the extracted op-amp in the modulator is 51.5 deg at
+  ff_cold, with the Miller zeros resized on the op-amp alone.
+
 CPU time
 --------
 

@@ -37,7 +37,7 @@ a sequencer on the 1.2 V standard cells wakes bias, op-amp and buck in turn.
 
 ## Results
 
-Figures from `make test` on a clean clone of this commit's netlists (`signoff run
+Figures from `make test` on a clean clone at commit afefdc8, whose netlists this commit keeps (`signoff run
 signoff/etsm.toml` and `signoff run signoff/opamp.toml`). The op-amp is the extracted
 layout in every bench. The other blocks are schematics with estimated wire loads. The
 sequencer runs event-driven in the whole-modulator benches (track, wake, pd, quiescent) and
