@@ -1087,10 +1087,13 @@ The op-amp current share is 18.1% at tt and 25.8% at ss_hot, quiescent power
 28.0 mW at tt, power-down current 0.56 uA at ff_hot, the replica's worst of 20
 samples 8.0% and the offset 0.72 mV one sigma.
 
-- The wake waveforms were read (OUT, SW, the enables and VDD, written to a raw
-  file). The sequence is the same at every corner: bias at 140 ns, op-amp at
-  340 ns, buck at 540 ns, with OUT at its target about 110 ns before the buck's
-  release. On the extracted op-amp the feed-forward leaves an inverted square
+- The wake runs' raw files were plotted and read: OUT, SW, VDD and the three
+  enables at tt and ss_cold, and OUT at ss_hot, ff_cold and ff_hot. EN rises at
+  100 ns, and the enables follow at 140 ns (bias), 338 to 340 ns (op-amp) and
+  538 ns (buck) at every corner, with OUT at its target 73 to 126 ns before the
+  buck's release (the bench's printout). Before the buck starts, SW rings
+  against the inductor when OUT rises, and after it falls below ground by
+  about 1 V for the dead time at some falling edges. On the extracted op-amp the feed-forward leaves an inverted square
   and spikes of about 5 ns at the SW edges at ff_cold and ff_hot, and a triangle
   at ss_hot, so the wake row is met at tt and ss_cold only. On the schematic it
   was met at tt, ff_cold and ff_hot. The loop on the extracted cell is faster at
