@@ -199,10 +199,92 @@ U5). They are listed the same way below.
        without samples.
      - replica at every corner
 
-Of the covering benches, track, wake, stab, startup, replica, pd and logic run at
-every corner in the sign-off, and quiescent at tt. T4 is covered by the wake
-bench's printout, where the op-amp holds OUT at its target 75 to 111 ns before
-the buck is released. R1 and U2 are still open, because the wake row misses
-outside tt on the switching ripple. U2 is open also because the offset row
-misses (1.04 mV one sigma), and one of the 10 seeds of the wake run at tt leaves
-the band. U1 waits for the model.
+Runs at the corners
+-------------------
+
+Each finding is covered by a run that is named below, with what that run gave.
+"Sign-off" is ``make test`` on a clean clone at commit afefdc8 (``signoff run`` on
+signoff/etsm.toml and signoff/opamp.toml, five corners, the op-amp extracted and
+the other blocks schematic). "Crossed" is ``make crossed`` at commit 2e05d6d
+(schematic, eight crossed corners), and "wake over mismatch" is ``make
+wake-mismatch`` at commit afefdc8 (extracted op-amp, tt, 10 seeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - ID
+     - Run
+     - Result
+   * - R1
+     - sign-off: wake, track, stab
+     - Open. The wake row is met at tt and ss_cold and missed at ss_hot,
+       ff_cold and ff_hot, where OUT's ripple leaves the 20 mV band. The
+       tracking error is 30.8 to 42.3 mV.
+   * - R2
+     - sign-off: quiescent at tt
+     - Closed. 28.0 mW against 30 mW.
+   * - R3
+     - sign-off: pd at ff_hot
+     - Closed. 0.56 uA against 2 uA.
+   * - R4
+     - sign-off: replica, 20 samples at tt and every corner without samples
+     - Closed. 8.0% worst of 20 samples, 0.65 to 1.00% at the corners.
+   * - R5
+     - sign-off: replica at 0.5, 1.6 and 2.5 V; crossed: replica
+     - Closed. At most 1.00% at the corners and 0.93% at the crossings.
+   * - R6
+     - sign-off: stab and track at every corner; op-amp alone: stab
+     - Open. The phase margin holds (51.5 deg worst), the UGB misses at
+       ss_cold and ss_hot (48.7 and 47.8 MHz).
+   * - R7
+     - sign-off: startup at every corner; crossed: startup
+     - Closed. 34.8 to 47.7 ns, and at most 46.4 ns at the crossings.
+   * - R8
+     - sign-off: track at every corner
+     - Closed. 42.3 mV worst against 60 mV.
+   * - R9
+     - sign-off: pd at ff_hot
+     - Closed, as R3.
+   * - S1
+     - sign-off: pd with CLK stopped; logic at every corner
+     - Closed. Zero logic errors at every corner and every crossing.
+   * - S2
+     - sign-off: opamp_offset over 20 samples at tt
+     - Closed. 0.72 mV one sigma against 0.8 mV.
+   * - T1
+     - sign-off: pd and logic at every corner; crossed: lvlshift
+     - Closed. OUT's peak in power-down 57.7 to 72.9 mV against 100 mV.
+   * - T2
+     - sign-off: track, wake, quiescent at every corner where their rows run
+     - Closed. Every run finished, and the whole sign-off took 31 minutes.
+   * - T3
+     - sign-off: track at tt
+     - Closed. The run finished within its time at every corner.
+   * - T4
+     - sign-off: wake's printout
+     - Closed. OUT reaches its target 73 to 126 ns before the buck's release.
+   * - T5
+     - sign-off: stab and replica operating-point checks
+     - Closed. No point missed its operating point.
+   * - T6
+     - sign-off: track and stab
+     - Closed for the tracking error (42.3 mV worst). The UGB stays open, as R6.
+   * - U1
+     - modelrun
+     - Open. The model is not built yet.
+   * - U2
+     - sign-off: opamp_offset; wake over mismatch
+     - Open. The offset is met, but 2 of the 10 seeds leave the band on the
+       switching spikes, and the ripple is 26 to 40 mV peak to peak at tt
+       against 23 mV.
+   * - U3
+     - sign-off: pd_out_peak and logic_errors at every corner
+     - Closed.
+   * - U4
+     - sign-off
+     - Closed in part. The sign-off takes 31 minutes on 8 cores against the
+       30 minutes aimed at, and the model bench is not built yet.
+   * - U5
+     - sign-off: replica_corners at every corner
+     - Closed. 1.00% worst.
