@@ -7,7 +7,7 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/etsm.toml
 
-.PHONY: all seq layout plot cases sim wake-mismatch crossed unit test clean
+.PHONY: all seq seq-bench layout plot cases sim wake-mismatch crossed unit test clean
 
 all: seq
 
@@ -16,7 +16,7 @@ seq: build/seq/seq.spice build/seq/seq.vvp
 
 build/seq/seq.json: rtl/seq.sv scripts/synth_seq.tcl
 	mkdir -p build/seq
-	yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl
+	yosys -q -l build/seq/yosys.log -c scripts/synth_seq.tcl -- build/seq
 
 build/seq/seq.spice: build/seq/seq.json scripts/json2spice.tcl
 	tclsh scripts/json2spice.tcl $< $(KIT_CELLS) seq $@
@@ -30,6 +30,11 @@ build/seq/cells.v: scripts/icarus_cells.tcl $(KIT_VERILOG)/sg13g2_stdcell.v
 
 build/seq/seq.vvp: build/seq/seq.json build/seq/cells.v
 	iverilog -g2012 -s seq -o $@ build/seq/cells.v $(KIT_VERILOG)/sg13g2_udp.v build/seq/seq_syn.v
+
+# SEQUENCER BENCHES
+# The sign-off's seq bench, run by hand. It synthesises the RTL again in its own folder.
+seq-bench:
+	tclsh scripts/seq_bench.tcl build/seq_bench
 
 # OP-AMP LAYOUT
 # Magic falls through to its prompt after a script error, so the build reads its log.

@@ -1,7 +1,11 @@
 yosys -import
 
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set out build/seq
+if {$argc != 1} {
+    puts stderr "synth_seq: usage: yosys -c scripts/synth_seq.tcl -- OUT_FOLDER"
+    exit 1
+}
+set out [lindex $argv 0]
 
 file mkdir $out
 read_liberty -lib $lib

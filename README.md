@@ -109,6 +109,7 @@ make and patch, Magic (the op-amp layout), KLayout (`make plot` only), and the I
 |---|---|
 | `make` | synthesises the sequencer onto the sg13g2 standard cells, writes its SPICE netlist and compiles its Icarus image |
 | `make sim` | runs the whole modulator at tt on the 10 MHz envelope and prints its figures |
+| `make seq-bench` | synthesises the sequencer again and runs its self-checking bench and reset test in Icarus, on the RTL and on the netlist, as the seq bench of the sign-off does (build/seq_bench) |
 | `make wake-mismatch` | runs the wake bench at tt over 10 mismatch samples, two at a time (WAKE_JOBS), and writes their table to build/wake_mismatch.txt (outside CI) |
 | `make layout` | draws the op-amp in Magic (build/layout/opamp.gds), extracts it and merges its fingers |
 | `make plot` | redraws doc/opamp_layout.png from the built layout with KLayout |
@@ -127,7 +128,7 @@ prints first.
 | cells/ | one SPICE subcircuit a block, and the top level etsm.spice |
 | layout/ | the op-amp's layout script in Magic Tcl, and the plot script, a KLayout macro in Python because KLayout runs no Tcl and Magic plots nothing without a display |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks, one a bench, and the board around the modulator |
+| benches/ | ngspice decks, one a bench, the board around the modulator, and the sequencer's SystemVerilog testbenches |
 | scripts/ | Tcl: synthesis, netlist conversion, envelope generator, finger merging of the extracted op-amp, and the tables of the crossed-corner and mismatch runs |
 | signoff/ | the configurations (etsm.toml for the modulator, opamp.toml for the drawn op-amp), the locked limits and the open items |
 | tests/ | unit tests, their cases and the planted faults |
