@@ -52,7 +52,7 @@ Rgate_n rail_n gate_n 1k
 Xpower_n rail_n gate_n sw_n rail_n 0 powerstage
 Iload_n rail_n sw_n 125m
 
-.save v(pg) v(ng) v(sw) v(sw_pkg) v(pvdd) v(pvss) v(pvdd_board) v(rail_p) v(sw_p) v(sw_n) i(Vpvdd) i(Vload)
+.save v(q) v(pg) v(ng) v(sw) v(sw_pkg) v(pvdd) v(pvss) v(pvdd_board) v(rail_p) v(sw_p) v(sw_n) i(Vpvdd) i(Vload)
 .tran 1n 600n
 
 .control
@@ -147,12 +147,18 @@ if settle_fall > settle_rise
   let pvdd_settle_ns = settle_fall * 1e9
 end
 
+* DRIVE DELAY
+* From the comparator's latch to SW while the PMOS switch turns off, when the inductor
+* current swings SW at once. The rising edge adds the dead time.
+meas tran t_q_fall when v(q)=$&v_mid fall=1 td=400n
+let drive_delay_ns = (t_sw_fall - t_q_fall) * 1e9
+
 * TIME POINTS
 * Accepted points over the last four switching periods.
 let cycle_window = (time ge 350n) and (time le 600n)
 let points_per_cycle = mean(cycle_window) * length(cycle_window) / 4
 
 print dead_min_ns dead_max_ns edge_ns ron_p_ohm ron_n_ohm ipvdd_ma iload_ma loss_mw
-print pvdd_bounce_mv pvdd_settle_ns points_per_cycle
+print pvdd_bounce_mv pvdd_settle_ns points_per_cycle drive_delay_ns
 .endc
 .end
