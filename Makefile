@@ -7,7 +7,7 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/etsm.toml
 
-.PHONY: all seq layout plot cases sim wake-mismatch crossed unit test clean
+.PHONY: all seq flow layout plot cases sim wake-mismatch crossed unit test clean
 
 all: seq
 
@@ -20,6 +20,11 @@ build/seq/seq.json: rtl/seq.sv scripts/synth_seq.tcl
 
 build/seq/seq.spice: build/seq/seq.json scripts/json2spice.tcl
 	tclsh scripts/json2spice.tcl $< $(KIT_CELLS) seq $@
+
+# SEQUENCER THROUGH THE STOCK FLOW
+# The kit's OpenROAD flow at $FLOW_HOME places and routes it in build/flow, on two cores.
+flow:
+	tclsh flow/seq.tcl
 
 # EVENT-DRIVEN IMAGE
 # Read by d_cosim in the whole-modulator decks. The netlist comes last, so it takes

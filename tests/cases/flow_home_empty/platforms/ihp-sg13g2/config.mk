@@ -1,0 +1,1 @@
+export PROCESS = ihp-sg13g2

@@ -1,0 +1,3 @@
+finish:
+	@echo "synthesis stops here"
+	@exit 1

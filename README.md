@@ -102,12 +102,14 @@ of the specification that is not built yet.
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice with
 its Icarus co-simulation (d_cosim, ivlng), Icarus Verilog, Yosys, tclsh with tcllib, GNU
-make and patch, Magic (the op-amp layout), KLayout (`make plot` only), and the IHP SG13G2 kit under
+make and patch, Magic (the op-amp layout), KLayout (`make plot` and `make flow`), OpenROAD
+with its flow scripts under `$FLOW_HOME` (`make flow`), and the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the Debian packages that are missing.
 
 | command | what it does |
 |---|---|
 | `make` | synthesises the sequencer onto the sg13g2 standard cells, writes its SPICE netlist and compiles its Icarus image |
+| `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow in build/flow, times it at the slow and fast corners with a 5% derate and prints its worst slacks and route violations |
 | `make sim` | runs the whole modulator at tt on the 10 MHz envelope and prints its figures |
 | `make wake-mismatch` | runs the wake bench at tt over 10 mismatch samples, two at a time (WAKE_JOBS), and writes their table to build/wake_mismatch.txt (outside CI) |
 | `make layout` | draws the op-amp in Magic (build/layout/opamp.gds), extracts it and merges its fingers |
@@ -127,6 +129,7 @@ prints first.
 | cells/ | one SPICE subcircuit a block, and the top level etsm.spice |
 | layout/ | the op-amp's layout script in Magic Tcl, and the plot script, a KLayout macro in Python because KLayout runs no Tcl and Magic plots nothing without a display |
 | rtl/ | the sequencer in SystemVerilog |
+| flow/ | the sequencer's run through the kit's stock OpenROAD flow, in Tcl |
 | benches/ | ngspice decks, one a bench, and the board around the modulator |
 | scripts/ | Tcl: synthesis, netlist conversion, envelope generator, finger merging of the extracted op-amp, and the tables of the crossed-corner and mismatch runs |
 | signoff/ | the configurations (etsm.toml for the modulator, opamp.toml for the drawn op-amp), the locked limits and the open items |
