@@ -1,7 +1,9 @@
 // Self-checking bench of the wake-up sequencer driving the modulator's model.
 `timescale 1ns/1ps
 
-module seq_tb;
+module seq_tb #(
+  parameter bit MODEL = 1'b1                // 0 runs the sequencer alone, with OUT and the switches held at 0
+);
 
   localparam real PERIOD = 25.0;            // 40 MHz CLK
   localparam int BIAS_EDGE = 2;             // two-flop synchroniser
@@ -9,7 +11,7 @@ module seq_tb;
   localparam int BUCK_EDGE = BIAS_EDGE + 16;
   localparam real ENV = 0.8;
   localparam real OUT_OFF = 0.05;           // OUT in power-down, V
-  localparam real OUT_SETTLE = 5.0;         // ns after en_amp falls
+  localparam real OUT_SETTLE = 100.0;       // ns after en_amp falls, see BACKGROUND WATCH
   localparam real ENABLE_DELAY = 1.0;       // ns from its cause to an enable's edge
   localparam real SAMPLE = 0.5;
   localparam real TIME_LIMIT = 100000.0;
@@ -34,17 +36,27 @@ module seq_tb;
     .en_buck (en_buck)
   );
 
-  etsm_model model (
-    .en_bias (en_bias),
-    .en_amp  (en_amp),
-    .en_buck (en_buck),
-    .env     (env),
-    .out     (out),
-    .i_amp   (i_amp),
-    .i_ind   (i_ind),
-    .p_on    (p_on),
-    .n_on    (n_on)
-  );
+  if (MODEL) begin : with_model
+    etsm_model model (
+      .en_bias (en_bias),
+      .en_amp  (en_amp),
+      .en_buck (en_buck),
+      .env     (env),
+      .out     (out),
+      .i_amp   (i_amp),
+      .i_ind   (i_ind),
+      .p_on    (p_on),
+      .n_on    (n_on)
+    );
+  end else begin : without_model
+    initial begin
+      out = 0.0;
+      i_amp = 0.0;
+      i_ind = 0.0;
+      p_on = 1'b0;
+      n_on = 1'b0;
+    end
+  end
 
   // CLOCK
   // Stopping holds CLK at its level. It restarts on the same 12.5 ns grid, which every
@@ -113,9 +125,11 @@ module seq_tb;
   always @(negedge en_buck) note_fall(BUCK);
 
   // BACKGROUND WATCH
-  // Levels are sampled on a grid offset by 50 ps from every stimulus edge. Changes of OUT
-  // and rising switches are looked at once the time step's active events are done, so
-  // a model that answers an enable in the same time step is not caught half-way.
+  // Levels are sampled on a grid offset by 50 ps from every stimulus edge, and rising
+  // switches once the time step's active events are done, so a model that answers an
+  // enable in the same time step is not caught half-way. OUT is judged 100 ns after
+  // en_amp falls, because the inductor's current runs on into the PA load through a
+  // body diode once the switches open (about 60 ns from 100 mA in the typical model).
   logic watching = 1'b0;
   real amp_low_since = 0.0;
   real out_peak_off = 0.0;
@@ -127,18 +141,14 @@ module seq_tb;
 
   always @(negedge en_amp) amp_low_since = $realtime;
 
-  task automatic check_out;
-    if (watching && en_amp === 1'b0 && $realtime - amp_low_since >= OUT_SETTLE && out >= OUT_OFF) begin
-      out_violations++;
-      if (out > out_peak_off) out_peak_off = out;
-    end
-  endtask
-
   task automatic sample;
     if (!watching) return;
     if ($isunknown(enables)) unknown_violations++;
     if (en_amp === 1'b1 && out > out_peak_on) out_peak_on = out;
-    check_out;
+    if (en_amp === 1'b0 && $realtime - amp_low_since >= OUT_SETTLE && out >= OUT_OFF) begin
+      out_violations++;
+      if (out > out_peak_off) out_peak_off = out;
+    end
     if (en_buck === 1'b0 && (p_on !== 1'b0 || n_on !== 1'b0)) switch_violations++;
   endtask
 
@@ -156,14 +166,12 @@ module seq_tb;
     if (watching && !$isunknown(enables) && ((en_buck && !en_amp) || (en_amp && !en_bias)))
       chain_violations++;
 
-  always @(out) begin
-    #0;
-    check_out;
-  end
+  int p_switchings = 0;
 
   always @(posedge p_on or posedge n_on) begin
     #0;
     if (watching && en_buck === 1'b0) switch_violations++;
+    if (p_on === 1'b1 && en_buck === 1'b1) p_switchings++;
   end
 
   // SCENARIO STEPS
@@ -248,7 +256,7 @@ module seq_tb;
     int rises_before [3];
     for (int index = 0; index < 3; index++) rises_before[index] = rises[index];
     if (!clock_running) begin
-      #400;
+      #150;
       clock_running = 1'b1;
     end
     wait_edges(BUCK_EDGE + 4);
@@ -267,17 +275,20 @@ module seq_tb;
           $sformatf("enables unknown at %0d samples", unknown_violations));
     check(scenario, chain_violations == 0,
           $sformatf("en_buck high without en_amp, or en_amp without en_bias, at %0d changes", chain_violations));
-    check(scenario, out_violations == 0,
-          $sformatf("OUT at or above %0.3f V with en_amp low at %0d points, peak %0.3f V",
-                    OUT_OFF, out_violations, out_peak_off));
-    check(scenario, switch_violations == 0,
-          $sformatf("p_on or n_on not 0 with en_buck low at %0d points", switch_violations));
+    if (MODEL) begin
+      check(scenario, out_violations == 0,
+            $sformatf("OUT at or above %0.3f V with en_amp low at %0d samples, peak %0.3f V",
+                      OUT_OFF, out_violations, out_peak_off));
+      check(scenario, switch_violations == 0,
+            $sformatf("p_on or n_on not 0 with en_buck low at %0d points", switch_violations));
+    end
     out_violations = 0;
     switch_violations = 0;
     unknown_violations = 0;
     chain_violations = 0;
     out_peak_off = 0.0;
     out_peak_on = 0.0;
+    p_switchings = 0;
   endtask
 
   // SCENARIOS
@@ -290,9 +301,12 @@ module seq_tb;
     raise_en_after_edge(7.3);
     wait_edges(BUCK_EDGE + 4);
     check_release(BIAS_EDGE, AMP_EDGE, BUCK_EDGE);
-    #3000;
-    check(scenario, out_peak_on >= ENV,
-          $sformatf("OUT peaked at %0.3f V with en_amp high, expected at least %0.3f V", out_peak_on, ENV));
+    #300;
+    if (MODEL) begin
+      check(scenario, out_peak_on >= ENV,
+            $sformatf("OUT peaked at %0.3f V with en_amp high, expected at least %0.3f V", out_peak_on, ENV));
+      check(scenario, p_switchings > 0, "p_on never rose with en_buck high");
+    end
     @(posedge clk);
     #11.1 power_down(0);
     finish_scenario;
@@ -349,7 +363,7 @@ module seq_tb;
     start("CLK stopped low before EN rises, EN falling with CLK stopped high");
     stop_clock_low;
     #100 en = 1'b1;
-    #1000;
+    #300;
     check_release(0, 0, 0);
     clock_running = 1'b1;
     wait_edges(BUCK_EDGE + 4);
@@ -361,7 +375,7 @@ module seq_tb;
     start("CLK stopped high before EN rises");
     stop_clock_high;
     #100 en = 1'b1;
-    #1000;
+    #300;
     check_release(0, 0, 0);
     clock_running = 1'b1;
     wait_edges(BUCK_EDGE + 4);

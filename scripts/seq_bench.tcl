@@ -103,7 +103,7 @@ set kit $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 set cells $kit/sg13g2_stdcell.v
 set primitives $kit/sg13g2_udp.v
 set model model/etsm.sv
-set params model/typical.params
+set params tests/cases/model_typical.params
 foreach path [list rtl/seq.sv benches/seq_tb.sv benches/seq_reset_tb.sv $model $params $cells $primitives] {
     if {![file isfile $path]} { fail "missing $path" }
 }
@@ -122,10 +122,12 @@ set netlist [list $folder/cells.v $primitives $synth/seq_syn.v]
 
 # COMPILE
 # The benches come first, so the RTL takes their timescale and the netlist the cells'.
+# The model's 5 ps step sets the run time, about a minute, so the netlist runs the same
+# scenarios without it.
 step $folder/compile_bench_rtl.log iverilog -g2012 -s seq_tb -o $folder/bench_rtl.vvp \
     benches/seq_tb.sv rtl/seq.sv $model
-step $folder/compile_bench_gates.log iverilog -g2012 -s seq_tb -o $folder/bench_gates.vvp \
-    benches/seq_tb.sv $model {*}$netlist
+step $folder/compile_bench_gates.log iverilog -g2012 -s seq_tb -P seq_tb.MODEL=0 -o $folder/bench_gates.vvp \
+    benches/seq_tb.sv {*}$netlist
 step $folder/compile_reset_rtl.log iverilog -g2012 -s seq_reset_tb -o $folder/reset_rtl.vvp \
     benches/seq_reset_tb.sv rtl/seq.sv
 step $folder/compile_reset_gates.log iverilog -g2012 -s seq_reset_tb -o $folder/reset_gates.vvp \

@@ -132,6 +132,12 @@ lassign [seq_simulate fault seq_tb [list benches/seq_tb.sv $folder/rtl/seq.sv $q
 check seq_tb_fault_lines [expr {[regexp -all -line {^FAIL: .*en_buck rose( 1 times, last)? at edge 10, expected} $text] == 8}] $text
 check seq_tb_fault_count [regexp -line {^seq_tb: \d+ checks, 8 failed$} $text] $text
 
+# Without the model, as the netlist runs, the sequencer's checks stay and catch the fault.
+lassign [seq_simulate alone seq_tb [list -P seq_tb.MODEL=0 benches/seq_tb.sv rtl/seq.sv]] status text
+check seq_tb_alone_passes [expr {$status == 0 && [regexp -line {^seq_tb: \d+ checks, 0 failed$} $text]}] $text
+lassign [seq_simulate alone_fault seq_tb [list -P seq_tb.MODEL=0 benches/seq_tb.sv $folder/rtl/seq.sv]] status text
+check seq_tb_alone_fault_count [regexp -line {^seq_tb: \d+ checks, 8 failed$} $text] $text
+
 # A one-flop synchroniser releases en_bias one edge early, and on a glitch over one edge.
 lassign [seq_variant one_flop {{assign en_bias = sync_second} {assign en_bias = sync_first} 1}] path found
 check seq_variant_one_flop [expr {$found}] $path
