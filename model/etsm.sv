@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module etsm_model #(
-  parameter real STEP_NS = 0.005,  // fixed integration step
+  parameter real STEP_NS = 0.01,   // fixed integration step
   parameter real R_LOAD = 20.0,    // PA load
   parameter real C_LOAD = 100e-12,
   parameter real L_BUCK = 1e-6,    // inductor, Q of 20 at 10 MHz
@@ -25,10 +25,13 @@ module etsm_model #(
   // PARAMETERS FROM BLOCK SIMULATIONS
   real vdd;           // V, VDD and PVDD
   real gain;          // closed-loop gain, OUT over ENV
-  real gbw_hz;        // first stage, gain-bandwidth
-  real pole1_hz;      // first stage, finite-gain pole
-  real pole2_hz;      // output stage pole
-  real ro_ohm;        // open-loop output resistance
+  // The loop at three op-amp currents: sinking, idle and sourcing loop_current_a. The
+  // class-AB stage is stiffer away from idle.
+  real loop_current_a;
+  real gbw_hz [3];    // first stage, gain-bandwidth
+  real pole1_hz [3];  // first stage, finite-gain pole
+  real pole2_hz [3];  // output stage pole
+  real ro_ohm [3];    // open-loop output resistance
   real ff_cap;        // feed-forward of SW - OUT into the feedback node, capacitive path
   real ff_res;        // resistive path, blocked at DC
   real ff_corner_hz;  // corner of the feedback node
@@ -49,8 +52,11 @@ module etsm_model #(
   string params_path;
 
   // Each parameter must be given exactly once, and nothing else may appear.
-  localparam int COUNT = 22;
-  string names [COUNT] = '{"vdd", "gain", "gbw_hz", "pole1_hz", "pole2_hz", "ro_ohm", "ff_cap",
+  localparam int COUNT = 31;
+  string names [COUNT] = '{"vdd", "gain", "loop_current_a",
+                           "gbw_sink_hz", "pole1_sink_hz", "pole2_sink_hz", "ro_sink_ohm",
+                           "gbw_hz", "pole1_hz", "pole2_hz", "ro_ohm",
+                           "gbw_source_hz", "pole1_source_hz", "pole2_source_hz", "ro_source_ohm", "ff_cap",
                            "ff_res", "ff_corner_hz", "ff_block_hz", "iq_a", "isource_a", "isink_a", "thr_p_a", "thr_n_a",
                            "comp_delay_ns", "drive_delay_ns", "dead_ns", "ron_p_ohm", "ron_n_ohm",
                            "zcd_trip_a", "e_cycle_j"};
@@ -93,28 +99,33 @@ module etsm_model #(
 
     vdd = values[0];
     gain = values[1];
-    gbw_hz = values[2];
-    pole1_hz = values[3];
-    pole2_hz = values[4];
-    ro_ohm = values[5];
-    ff_cap = values[6];
-    ff_res = values[7];
-    ff_corner_hz = values[8];
-    ff_block_hz = values[9];
-    iq_a = values[10];
-    isource_a = values[11];
-    isink_a = values[12];
-    thr_p_a = values[13];
-    thr_n_a = values[14];
-    comp_delay_ns = values[15];
-    drive_delay_ns = values[16];
-    dead_ns = values[17];
-    ron_p_ohm = values[18];
-    ron_n_ohm = values[19];
-    zcd_trip_a = values[20];
-    e_cycle_j = values[21];
+    loop_current_a = values[2];
+    for (int point = 0; point < 3; point++) begin
+      gbw_hz[point] = values[3 + 4 * point];
+      pole1_hz[point] = values[4 + 4 * point];
+      pole2_hz[point] = values[5 + 4 * point];
+      ro_ohm[point] = values[6 + 4 * point];
+      if (gbw_hz[point] <= 0 || pole1_hz[point] <= 0 || pole2_hz[point] <= 0 || ro_ohm[point] <= 0)
+        $fatal(1, "etsm_model: %s holds a loop value out of range", params_path);
+    end
+    ff_cap = values[15];
+    ff_res = values[16];
+    ff_corner_hz = values[17];
+    ff_block_hz = values[18];
+    iq_a = values[19];
+    isource_a = values[20];
+    isink_a = values[21];
+    thr_p_a = values[22];
+    thr_n_a = values[23];
+    comp_delay_ns = values[24];
+    drive_delay_ns = values[25];
+    dead_ns = values[26];
+    ron_p_ohm = values[27];
+    ron_n_ohm = values[28];
+    zcd_trip_a = values[29];
+    e_cycle_j = values[30];
 
-    if (vdd <= 0 || gain <= 0 || gbw_hz <= 0 || pole1_hz <= 0 || pole2_hz <= 0 || ro_ohm <= 0 ||
+    if (vdd <= 0 || gain <= 0 || loop_current_a <= 0 ||
         isource_a <= 0 || isink_a <= 0 || thr_p_a <= 0 || thr_n_a <= 0 || ron_p_ohm <= 0 || ron_n_ohm <= 0 ||
         ff_corner_hz <= 0 || ff_block_hz <= 0 || ff_cap < 0 || ff_res < 0 || comp_delay_ns < 0 || drive_delay_ns < 0 || dead_ns < 0 || e_cycle_j < 0)
       $fatal(1, "etsm_model: %s holds a value out of range", params_path);
@@ -135,6 +146,42 @@ module etsm_model #(
   logic parked;      // the zero-current detector ended the NMOS phase
 
   localparam real PI = 3.141592653589793;
+
+  // OUTPUT STAGE
+  // Its incremental resistance runs linearly from idle to each point and is held beyond,
+  // so the drive v = stage2 - OUT is the integral of that resistance over the current.
+  function automatic real drive_at(input real current);
+    real point_ro;
+    real bound;
+    point_ro = (current >= 0.0) ? ro_ohm[2] : ro_ohm[0];
+    bound = (current >= 0.0) ? loop_current_a : -loop_current_a;
+    if (current / bound <= 1.0)
+      return ro_ohm[1] * current + (point_ro - ro_ohm[1]) * current * current / (2.0 * bound);
+    return bound * (ro_ohm[1] + point_ro) / 2.0 + point_ro * (current - bound);
+  endfunction
+
+  // Its inverse, the root of the quadratic that keeps the sign of the drive.
+  function automatic real current_at(input real drive);
+    real point_ro;
+    real bound;
+    real curve;
+    point_ro = (drive >= 0.0) ? ro_ohm[2] : ro_ohm[0];
+    bound = (drive >= 0.0) ? loop_current_a : -loop_current_a;
+    curve = (point_ro - ro_ohm[1]) / (2.0 * bound);
+    if (drive / drive_at(bound) > 1.0) return bound + (drive - drive_at(bound)) / point_ro;
+    return 2.0 * drive / (ro_ohm[1] + $sqrt(ro_ohm[1] * ro_ohm[1] + 4.0 * curve * drive));
+  endfunction
+
+  // A loop value at the op-amp's present current, linear between the three points and
+  // held beyond them.
+  function automatic real at_current(input real sink, input real idle, input real source, input real current);
+    real x;
+    x = current / loop_current_a;
+    if (x < -1.0) x = -1.0;
+    if (x > 1.0) x = 1.0;
+    if (x < 0.0) return idle - x * (sink - idle);
+    return idle + x * (source - idle);
+  endfunction
 
   initial begin
     read_params();
@@ -165,6 +212,9 @@ module etsm_model #(
   task automatic step(input real dt);
     real now;
     real error;
+    real gbw;
+    real pole1;
+    real pole2;
     real ff_input;
     real amp_on;
     real stage_low;
@@ -189,17 +239,21 @@ module etsm_model #(
     error = env - out / gain - ff_state;
 
     // OP-AMP LOOP
+    // At the current of the step before.
     if (amp_on > 0.5) begin
-      stage1 = stage1 + dt * 2.0 * PI * (gbw_hz * error - pole1_hz * stage1);
-      stage2 = stage2 + dt * 2.0 * PI * pole2_hz * (stage1 - stage2);
+      gbw = at_current(gbw_hz[0], gbw_hz[1], gbw_hz[2], i_amp);
+      pole1 = at_current(pole1_hz[0], pole1_hz[1], pole1_hz[2], i_amp);
+      pole2 = at_current(pole2_hz[0], pole2_hz[1], pole2_hz[2], i_amp);
+      stage1 = stage1 + dt * 2.0 * PI * (gbw * error - pole1 * stage1);
+      stage2 = stage2 + dt * 2.0 * PI * pole2 * (stage1 - stage2);
       // the output stage saturates, so neither stage winds up past its current limits
-      stage_low = out - ro_ohm * isink_a;
-      stage_high = out + ro_ohm * isource_a;
+      stage_low = out + drive_at(-isink_a);
+      stage_high = out + drive_at(isource_a);
       if (stage1 < stage_low) stage1 = stage_low;
       if (stage1 > stage_high) stage1 = stage_high;
       if (stage2 < stage_low) stage2 = stage_low;
       if (stage2 > stage_high) stage2 = stage_high;
-      i_amp = (stage2 - out) / ro_ohm;
+      i_amp = current_at(stage2 - out);
     end else begin
       stage1 = 0.0;
       stage2 = 0.0;

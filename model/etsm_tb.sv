@@ -97,7 +97,7 @@ module etsm_tb;
     if (!$value$plusargs("from_ns=%f", from_ns)) $fatal(1, "etsm_tb: no +from_ns given");
     if (!$value$plusargs("to_ns=%f", to_ns)) $fatal(1, "etsm_tb: no +to_ns given");
     if (to_ns <= from_ns || from_ns < 0) $fatal(1, "etsm_tb: window %g to %g ns is empty", from_ns, to_ns);
-    sample_ns = 0.05;
+    sample_ns = 0.1;
     read_target(target_path);
     if (target_times[$] < to_ns) $fatal(1, "etsm_tb: %s ends at %g ns, before %g ns", target_path, target_times[$], to_ns);
     wave_file = 0;

@@ -19,24 +19,49 @@ proc setting {name} {
 }
 
 # DECKS
-# A bench deck with the corner's header and the cells in place of its own, and $ROOT
-# pointing at the project, as signoff composes its decks.
-proc compose {deck folder {edits {}}} {
-    if {[catch {open $deck r} channel]} { fail "cannot read $deck" }
-    set text [read $channel]
+# A bench deck with the corner's header and the cells in place of its own, as signoff
+# composes its decks. The project's own includes are read in, with $ROOT pointing at the
+# project. ngspice lowers the case of a co-simulation's path, so each one is reached through
+# a link in the run folder.
+proc expand {path depth} {
+    if {$depth > 8} { fail "$path: includes nest too deep" }
+    if {[catch {open $path r} channel]} { fail "cannot read $path" }
+    set lines {}
+    while {[gets $channel line] >= 0} {
+        if {[regexp -nocase {^\.include\s+"?\$ROOT/([^"\s]+)"?\s*$} $line -> inner]} {
+            lappend lines "* from $inner" {*}[expand [file join $::root $inner] [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
     close $channel
+    return $lines
+}
+
+proc compose {deck folder {edits {}}} {
+    set lines [expand $deck 0]
+    set text [join [lrange $lines 1 end] "\n"]
     foreach {old new count} $edits {
         set found [expr {([string length $text] - [string length [string map [list $old ""] $text]]) / [string length $old]}]
         if {$found != $count} { fail "$deck holds '$old' $found times, not $count" }
         set text [string map [list $old $new] $text]
     }
-    set lines [split $text "\n"]
+    set text [string map [list {$ROOT} $::root] $text]
     file mkdir $folder
+    set index 0
+    foreach {match path} [regexp -all -inline {sim_args=\["([^"]+)"\]} $text] {
+        if {![file exists $path]} { fail "$deck co-simulates $path, which is not built" }
+        set link [file join $folder cosim$index]
+        file delete $link
+        file link -symbolic $link $path
+        set text [string map [list $match "sim_args=\[\"cosim$index\"\]"] $text]
+        incr index
+    }
     set channel [open [file join $folder run.sp] w]
     puts $channel [lindex $lines 0]
     puts $channel ".include $::header"
     puts $channel ".include $::netlist"
-    puts $channel [string map [list {$ROOT} $::root] [join [lrange $lines 1 end] "\n"]]
+    puts $channel $text
     close $channel
 }
 
@@ -46,6 +71,13 @@ proc simulate {name deck {edits {}}} {
     set log [file join $folder run.log]
     if {[catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}]} {
         fail "ngspice stopped on $deck, see $log"
+    }
+    # ngspice runs on without a co-simulation that it cannot load
+    if {[catch {open $log r} channel]} { fail "cannot read $log" }
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Unable to open input file|mismatched XSPICE).*$} $text line]} {
+        fail "$deck ran without its logic: $line"
     }
     if {[catch {read_figures $log} figures]} { fail $figures }
     return $figures
@@ -76,6 +108,8 @@ proc run_model {name params target from_ns to_ns} {
 if {$argc != 1 || [lindex $argv 0] ni {run agreement}} { fail "usage: tclsh scripts/model.tcl run|agreement" }
 set mode [lindex $argv 0]
 set run_dir [setting SIGNOFF_DIR]
+# The decks' includes name the project as $ROOT, which ngspice reads from the environment.
+set env(ROOT) $root
 set header [setting SIGNOFF_HEADER]
 set netlist [setting SIGNOFF_NETLIST]
 set corner [setting SIGNOFF_CORNER]
@@ -88,9 +122,11 @@ foreach tool {ngspice iverilog vvp} {
 lassign [need [simulate loop benches/model/loop.sp] {out_error_mv iq_ma isource_max_ma isink_max_ma} "the loop bench"] \
     out_error_mv iq_ma isource_ma isink_ma
 if {abs($out_error_mv) > 10} { fail "the loop bench missed its operating point by $out_error_mv mV" }
-if {[catch {fit_loop [read_response [file join $run_dir loop loop_gain.txt]]} result]} { fail $result }
-lassign $result loop loop_misfit
-if {[catch {fit_feedforward [read_response [file join $run_dir loop ripple_transfer.txt]] $loop} result]} { fail $result }
+foreach point {sink idle source} {
+    if {[catch {fit_loop [read_response [file join $run_dir loop loop_gain_$point.txt]]} result]} { fail $result }
+    lassign $result loops($point) misfits($point)
+}
+if {[catch {fit_feedforward [read_response [file join $run_dir loop ripple_transfer.txt]] $loops(idle)} result]} { fail $result }
 lassign $result feed feed_misfit
 
 lassign [need [simulate comparator benches/hyscomp.sp] {thr_p_ma thr_n_ma delay_ns} "the comparator bench"] \
@@ -111,10 +147,15 @@ if {$e_cycle_j < 0} { fail "the buck bench's loss, $loss_mw mW, is below its con
 set params [file join $run_dir model.params]
 set channel [open $params w]
 puts $channel "# Model parameters at $corner, from the block simulations in this folder."
-lassign $loop gbw pole1 pole2 ro
+lassign $loops(sink) gbw_sink pole1_sink pole2_sink ro_sink
+lassign $loops(idle) gbw pole1 pole2 ro
+lassign $loops(source) gbw_source pole1_source pole2_source ro_source
 lassign $feed ff_cap ff_res ff_corner ff_block
 foreach {name value} [list \
-    vdd $vdd gain 2 gbw_hz $gbw pole1_hz $pole1 pole2_hz $pole2 ro_ohm $ro \
+    vdd $vdd gain 2 loop_current_a 0.03 \
+    gbw_sink_hz $gbw_sink pole1_sink_hz $pole1_sink pole2_sink_hz $pole2_sink ro_sink_ohm $ro_sink \
+    gbw_hz $gbw pole1_hz $pole1 pole2_hz $pole2 ro_ohm $ro \
+    gbw_source_hz $gbw_source pole1_source_hz $pole1_source pole2_source_hz $pole2_source ro_source_ohm $ro_source \
     ff_cap $ff_cap ff_res $ff_res ff_corner_hz $ff_corner ff_block_hz $ff_block \
     iq_a [expr {1e-3 * $iq_ma + 1e-6 * $izcd_ua}] isource_a [expr {1e-3 * $isource_ma}] isink_a [expr {1e-3 * $isink_ma}] \
     thr_p_a [expr {1e-3 * $thr_p_ma}] thr_n_a [expr {1e-3 * $thr_n_ma}] \
@@ -123,7 +164,9 @@ foreach {name value} [list \
     puts $channel [format "%-15s %.6g" $name $value]
 }
 close $channel
-puts [format "loop_fit_misfit = %.4f" $loop_misfit]
+foreach point {sink idle source} {
+    puts [format "loop_fit_misfit_$point = %.4f" $misfits($point)]
+}
 puts [format "feedforward_fit_misfit = %.4f" $feed_misfit]
 
 # MODEL RUNS

@@ -44,11 +44,12 @@ check model_dc_gain [expr {$status == 0 && [near [dict get $results out] 1.6 0.0
 check model_dc_current_sign [expr {$status == 0 && [near [dict get $results i_amp] [expr {[dict get $results out] / 20.0}] 0.01]}] $text
 
 # The error at 5 MHz is that of the loop fitted to the block bench: 0.1 V / |1 + T|, with the
-# buck off, so the inductor carries nothing and drops out of the load.
+# buck off, so the inductor carries nothing and drops out of the load. The op-amp sources the
+# whole 80 mA, past the sourcing point, so the loop is that point's.
 lassign [model_case sine] status text
 set results [model_results $text]
 set ::model_load {20.0 100e-12 1e3 3.14}
-set loop [list [param_value gbw_hz] [param_value pole1_hz] [param_value pole2_hz] [param_value ro_ohm]]
+set loop [list [param_value gbw_source_hz] [param_value pole1_source_hz] [param_value pole2_source_hz] [param_value ro_source_ohm]]
 lassign [c_add {1.0 0.0} [loop_gain 5e6 $loop]] re im
 set expected [expr {0.1 / hypot($re, $im)}]
 set ::model_load {20.0 100e-12 1e-6 3.14}

@@ -46,21 +46,45 @@ let idle_ma = 1000*i(VAMP)
 let iq_ma = -1000*i(VDD)
 print out_error_mv idle_ma iq_ma
 
-* LOOP GAIN
-alter @VPROBE[acmag] = 1
-ac dec 20 100k 2g
-alter @VPROBE[acmag] = 0
-alter @IPROBE[acmag] = 1
-ac dec 20 100k 2g
-let ip11 = ac1.i(VPROBE)
-let ip12 = ac2.i(VPROBE)
-let vp1 = ac1.v(amp)
-let vp2 = ac2.v(amp)
-let loop = -1/(1 - 1/(2*(ip11*vp2 - vp1*ip12) + vp1 + ip12))
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop_gain.txt loop_re loop_im
-alter @IPROBE[acmag] = 0
+* LOOP GAIN AT THREE OP-AMP CURRENTS
+* Idle, then sourcing and sinking 30 mA, where the class-AB stage is stiffer. The source
+* behind the inductor sets the op-amp's current, and the operating point is checked as in
+* the stab bench.
+foreach iop 0.03 -0.03 0
+  set name = loop_gain_idle.txt
+  if $iop > 0
+    set name = loop_gain_source.txt
+  end
+  if $iop < 0
+    set name = loop_gain_sink.txt
+  end
+  let vsw = 1.6 + (0.08 - $iop)*3.14
+  alter VSW dc = $&vsw
+  op
+  let iop_miss_ma = 1000*(i(VAMP) - $iop)
+  let point_error_mv = 1000*(v(out) - 1.6)
+  if abs(iop_miss_ma) > 2 | abs(point_error_mv) > 10
+    echo "operating point missed at op-amp current $iop A"
+    quit 1
+  end
+  alter @VPROBE[acmag] = 1
+  ac dec 20 100k 2g
+  set voltage_plot = $curplot
+  alter @VPROBE[acmag] = 0
+  alter @IPROBE[acmag] = 1
+  ac dec 20 100k 2g
+  set current_plot = $curplot
+  alter @IPROBE[acmag] = 0
+  let ip11 = {$voltage_plot}.i(VPROBE)
+  let ip12 = {$current_plot}.i(VPROBE)
+  let vp1 = {$voltage_plot}.v(amp)
+  let vp2 = {$current_plot}.v(amp)
+  let loop = -1/(1 - 1/(2*(ip11*vp2 - vp1*ip12) + vp1 + ip12))
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata $name loop_re loop_im
+  destroy all
+end
 
 * RIPPLE TRANSFER
 * From the switching node to OUT in closed loop, feed-forward included.
@@ -74,7 +98,6 @@ alter @VSW[acmag] = 0
 * CURRENT LIMITS
 * The inductor source is moved until the op-amp must source, then sink, 1 A at OUT 1.6 V,
 * far past its stage, so the current that it gives is its limit.
-setplot op1
 alter VSW dc = 1.8512 - 1.0*3.14
 op
 let isource_max_ma = 1000*i(VAMP)
