@@ -1142,3 +1142,88 @@ sign-off 10.6 minutes (81 CPU minutes). While the buck switches, about 60% of
 the track run's time points lie within 4 ns of a switch edge, most of them in
 the 2 ns before it, where the comparator, the dead-time logic and the drivers
 act.
+
+Real-number model
+-----------------
+
+model/etsm.sv is the modulator in equations: the op-amp as a first stage with a
+finite-gain pole, an output-stage pole and an output curve into the PA load, the
+ripple feed-forward into the feedback node, the hysteresis comparator on the op-amp
+current with its delay, the dead time, the switch resistances, the zero-current
+detector, the inductor with its series resistance, and the supply energy. It steps
+at 10 ps in Icarus. scripts/model.tcl runs the block benches at the corner
+(benches/model/loop.sp, hyscomp, buck and zcd), fits the loop and the
+feed-forward to their responses, writes the parameters and runs the model on the
+same envelope targets as the transistor decks.
+
+- The first model had one output resistance, fitted at the idle point. At tt it
+  was 3.4% above the transistors' tracking error (1.5 to 3.5 us), but 16.5% above at
+  ss_cold and 19.3% at ss_hot, so the agreement row had no margin at the slow
+  corners. The loop benches at three op-amp currents showed why: at ss_hot the
+  fitted output resistance is 23.3 ohm at idle, 8.6 ohm sourcing 30 mA and
+  3.3 ohm sinking 30 mA, and the track run spends most of its time away from idle.
+  The fix was to fit the loop at -30, 0 and +30 mA.
+- The first cut of the three-point loop took the output current as
+  (stage2 - OUT) / Ro(i), with Ro set by the current of the step before. A rising
+  current lowered Ro and so raised the current again, and the stage spiked by up
+  to 60 mV at every switch edge and rang after the large envelope steps. The
+  model was 18% above the transistors at ff_cold. The fix is an output curve
+  whose slope is the fitted resistance at each current (the drive is the integral
+  of Ro over the current), which is monotonic and has no such loop.
+- Without the feed-forward the model's ripple left a residual of 29 mV RMS after
+  the lag fit at tt, against 6 mV on transistors. A feed-forward with one
+  capacitive path and one corner fitted the op-amp's SW-to-OUT response badly
+  (about 30% off at 16 MHz). The op-amp has a second, resistive path behind a DC
+  block (XRFF and XCFB), and the form with both paths fits within about 10%
+  from 5 to 50 MHz.
+- The agreement bench's first transistor run had no sequencer. ngspice lowers the
+  case of the co-simulation's path, so $ROOT in benches/sequencer.inc became
+  $root, the image was not found, and ngspice ran on with a warning. The enables
+  never rose and the tracking error read 1754 mV. scripts/model.tcl now reads the
+  decks' includes in, reaches the image through a link in the run folder, and
+  fails on that warning.
+- The threshold-ratio fault (tests/faults/threshold_ratio.patch, the ITHP mirror
+  at three times its ratio) raised the model's op-amp current share at tt from
+  18.6% to 41.8%, and a 2x slip to 31.6%, both with the parameters of the idle-point
+  model. The 2x slip stays under the 35% row, as the design review expected.
+
+Sequencer bench and reset test
+------------------------------
+
+benches/seq_tb.sv runs rtl/seq.sv with the model, and the synthesised netlist on the
+kit's cell models without it. benches/seq_reset_tb.sv starts both from the unknown
+power-up state. scripts/seq_bench.tcl synthesises the RTL again in its run folder,
+so a patch to it is seen, and prints failures and reset_unknowns.
+
+- With the buck running, the inductor current of about 100 mA flows on into the PA
+  load through the NMOS body diode after the switches open. In the model OUT stays
+  above 50 mV for up to 58 ns after en_amp falls, against 6.7 ns with the op-amp
+  alone. The bench judges OUT 100 ns after en_amp falls.
+- The falling order by gate delay cannot be seen in zero delay. With the OR chain
+  removed from the RTL as a trial, the bench still passed, because Icarus updates
+  the flops before any assignment runs. The bench checks only that en_buck does
+  not fall after en_amp. The falling order shows on transistors only, and the
+  logic bench does not time it.
+- EN low is the sequencer's only reset. From the unknown power-up state with EN
+  high and CLK running, en_amp and en_buck stay unknown on the RTL, and all three
+  on the netlist, until EN falls. In silicon the flops start at random values, so
+  EN must be held low while VDDL comes up. The VDDL-valid detector holds the
+  level shifters low only while VDDL is absent or falling. This is an operating
+  condition in the datasheet and is not simulated on transistors.
+- The model's 5 ps step made the first scenario list take 90 s a run. Shorter
+  holds, OUT sampled on a 0.5 ns grid, and the netlist run without the model
+  bring the bench to about a minute; the model now steps at 10 ps.
+
+Sequencer through the stock flow
+--------------------------------
+
+flow/seq.tcl writes the flow's configuration and SDC, runs the kit's stock OpenROAD
+flow to the routed design, and times it in one OpenROAD session a corner.
+
+- Sizing the core by 30% utilisation gave a core 42 um wide, too narrow for the
+  platform's TopMetal1 straps, and the floorplan stopped with PDN-0185. The die is
+  fixed at 100 um with a 65 um core.
+- report_worst_slack in a two-corner session printed the same worst figure under
+  both corners, so each corner is timed in its own session.
+- Both corners read the one SPEF that the platform's single extraction rule set
+  gives, so the slow corner has no worst-case RC.
