@@ -7,7 +7,7 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/etsm.toml
 
-.PHONY: all seq layout plot cases sim wake-mismatch crossed unit test clean
+.PHONY: all seq layout plot cases sim wake-mismatch crossed datasheet unit test clean
 
 all: seq
 
@@ -100,6 +100,30 @@ crossed: all
 	signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out build/crossed/$$0.$$1 \
 	> build/crossed/$$0.$$1.log 2>&1 || true'
 	tclsh scripts/crossed_table.tcl build/crossed "$(CROSSED_BENCHES)" "$(CROSSED_CORNERS)" build/crossed/table.txt
+
+# DATASHEET
+# The benches behind doc/datasheet.md, one signoff run each, then its plots. Run them two
+# or more at a time with make -j. A missed row is a result here, so signoff's console, its
+# exit status and the commit go into BENCH.CORNER.log, and the plot script judges the runs.
+# The commit is taken once, when make starts.
+DATASHEET_RUNS = build/datasheet
+DATASHEET_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+DATASHEET_LOGS = $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(DATASHEET_RUNS)/track.$(corner).log) \
+	$(DATASHEET_RUNS)/stab.ff_cold.log $(DATASHEET_RUNS)/stab.ss_hot.log $(DATASHEET_RUNS)/wake.tt.log
+DATASHEET_INPUTS = $(CONFIG) signoff/etsm.limits.toml $(wildcard benches/*.sp benches/*.inc cells/*.spice) \
+	tests/cases/envelope_10mhz.spice scripts/lagfit.tcl build/seq/seq.spice build/seq/seq.vvp \
+	build/layout/opamp_merged.spice
+
+$(DATASHEET_RUNS)/%.log: $(DATASHEET_INPUTS)
+	mkdir -p $(DATASHEET_RUNS)
+	signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 \
+		--out $(DATASHEET_RUNS)/$* > $@.part 2>&1; \
+		echo "exit status $$?, commit $(DATASHEET_COMMIT)" >> $@.part
+	mv $@.part $@
+
+datasheet: $(DATASHEET_LOGS) scripts/datasheet.tcl
+	command -v gnuplot > /dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUNS) doc
 
 unit:
 	tclsh tests/run.tcl

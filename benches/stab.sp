@@ -43,6 +43,8 @@ set num_threads=1
 set worst_ugb = 1e6
 set worst_pm = 360
 set misses = 0
+set wr_singlescale
+set wr_vecnames
 
 foreach venv 0.25 0.8 1.25
   foreach iop -0.06 0 0.06
@@ -91,6 +93,7 @@ foreach venv 0.25 0.8 1.25
     let ugb = fu/1e6
     let pm = 180 + phu
     echo "point out $&vout V, op-amp current $iop A: ugb $&ugb MHz, pm $&pm deg"
+    wrdata loop_out{$&vout}_{$iop}.txt loopdb loopph
     if ugb < $worst_ugb
       set worst_ugb = $&ugb
     end

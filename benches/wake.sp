@@ -52,5 +52,11 @@ let t_out_up_ns = (t_out_up - 100e-9) * 1e9
 let buck_margin_ns = t_buck_ns - t_out_up_ns
 let out_at_buck_v = out_at_buck
 print t_wake_ns out_final_v out_low_mv out_high_mv t_amp_ns t_buck_ns t_out_up_ns buck_margin_ns out_at_buck_v
+
+* WAVEFORMS
+* At the simulator's own time points, so the spikes at the switch edges are kept.
+set wr_singlescale
+set wr_vecnames
+wrdata wake_waves.txt v(pa) v(sw) v(xetsm.bias_on) v(xetsm.amp_on) v(xetsm.buck_on)
 .endc
 .end
