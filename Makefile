@@ -7,7 +7,7 @@ KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG = signoff/etsm.toml
 
-.PHONY: all seq layout plot cases sim wake-mismatch crossed datasheet unit test clean
+.PHONY: all seq layout plot cases sim wake-mismatch crossed datasheet datasheet-gnuplot unit test clean
 
 all: seq
 
@@ -105,7 +105,8 @@ crossed: all
 # The benches behind doc/datasheet.md, one signoff run each, then its plots. Run them two
 # or more at a time with make -j. A missed row is a result here, so signoff's console, its
 # exit status and the commit go into BENCH.CORNER.log, and the plot script judges the runs.
-# The commit is taken once, when make starts.
+# The commit is taken once, when make starts. A run's log stands for the run, so delete it
+# to run that bench again.
 DATASHEET_RUNS = build/datasheet
 DATASHEET_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 DATASHEET_LOGS = $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(DATASHEET_RUNS)/track.$(corner).log) \
@@ -114,15 +115,18 @@ DATASHEET_INPUTS = $(CONFIG) signoff/etsm.limits.toml $(wildcard benches/*.sp be
 	tests/cases/envelope_10mhz.spice scripts/lagfit.tcl build/seq/seq.spice build/seq/seq.vvp \
 	build/layout/opamp_merged.spice
 
-$(DATASHEET_RUNS)/%.log: $(DATASHEET_INPUTS)
+# gnuplot is checked first, so a failed install stops make before the runs.
+datasheet-gnuplot:
+	command -v gnuplot > /dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+
+$(DATASHEET_RUNS)/%.log: $(DATASHEET_INPUTS) | datasheet-gnuplot
 	mkdir -p $(DATASHEET_RUNS)
 	signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 \
 		--out $(DATASHEET_RUNS)/$* > $@.part 2>&1; \
 		echo "exit status $$?, commit $(DATASHEET_COMMIT)" >> $@.part
 	mv $@.part $@
 
-datasheet: $(DATASHEET_LOGS) scripts/datasheet.tcl
-	command -v gnuplot > /dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+datasheet: datasheet-gnuplot $(DATASHEET_LOGS) scripts/datasheet.tcl
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUNS) doc
 
 unit:

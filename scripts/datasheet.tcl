@@ -377,7 +377,7 @@ set boxwidth 0.55
 set key top right
 plot '$work/efficiency.dat' using 1:3:xtic(2) with boxes lc rgb '#1f4e9a' title 'track bench', \\
      '' using 1:3:4 with labels offset 0,0.8 notitle, \\
-     $efficiency_limit with lines lw 2 lc rgb '#b03020' dt 2 title 'limit, at least $efficiency_limit%'
+     $efficiency_limit with lines lw 2 lc rgb '#b03020' dt 2 title 'limit, at least [format %g $efficiency_limit]%'
 set output
 "
     puts "wrote $png from the track runs at [join $track_corners {, }] ([source_line $used]),\

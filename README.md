@@ -114,6 +114,7 @@ make and patch, Magic (the op-amp layout), KLayout (`make plot` only), and the I
 | `make plot` | redraws doc/opamp_layout.png from the built layout with KLayout |
 | `make test` | builds the layout, runs the unit tests, then `signoff run signoff/etsm.toml` and `signoff run signoff/opamp.toml` whole |
 | `make cases` | writes the envelope targets in tests/cases again |
+| `make datasheet` | runs the benches behind the datasheet, doc/datasheet.md, at their corners (two or more at a time with `make -j 2`) and redraws its plots in doc/ with gnuplot, which it installs when missing (outside CI) |
 | `make crossed` | runs each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI, and writes build/crossed/table.txt |
 
 `signoff run` ends in one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
