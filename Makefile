@@ -120,9 +120,12 @@ crossed: all
 DATASHEET_RUNS = build/datasheet
 DATASHEET_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 DATASHEET_LOGS = $(foreach corner,tt ss_cold ss_hot ff_cold ff_hot,$(DATASHEET_RUNS)/track.$(corner).log) \
-	$(DATASHEET_RUNS)/stab.ff_cold.log $(DATASHEET_RUNS)/stab.ss_hot.log $(DATASHEET_RUNS)/wake.tt.log
+	$(DATASHEET_RUNS)/stab.ff_cold.log $(DATASHEET_RUNS)/stab.ss_hot.log $(DATASHEET_RUNS)/wake.tt.log \
+	$(DATASHEET_RUNS)/model.tt.log
 DATASHEET_INPUTS = $(CONFIG) signoff/etsm.limits.toml $(wildcard benches/*.sp benches/*.inc cells/*.spice) \
-	tests/cases/envelope_10mhz.spice scripts/lagfit.tcl build/seq/seq.spice build/seq/seq.vvp \
+	tests/cases/envelope_10mhz.spice tests/cases/envelope_20mhz.spice scripts/lagfit.tcl \
+	scripts/model.tcl scripts/modelfit.tcl model/etsm.sv model/etsm_tb.sv benches/model/loop.sp \
+	build/seq/seq.spice build/seq/seq.vvp \
 	build/layout/opamp_merged.spice
 
 # gnuplot is checked first, so a failed install stops make before the runs.

@@ -384,6 +384,34 @@ set output
         lowest [format %.1f [dict get $lowest value]]% at [dict get $lowest corner]"
 }
 
+# The model's error and the transistors' over the agreement window at tt, from the model
+# bench, which runs both with the model's parameters from block benches at that corner.
+proc datasheet::plot_model {runs work png} {
+    set run [run $runs model tt]
+    set folder [dict get $run folder]
+    set figures [figures [file join $folder command.log] {model_err_rms_mv track_err_rms_mv agreement_pct}]
+    set model [table [file join $folder model_10mhz.txt] {time target out i_amp i_ind sw} 100]
+    set model [lmap row $model { list [lindex $row 0] [lindex $row 2] [lindex $row 1] }]
+    write_rows $work/model.dat [track_rows $model 1.5e-6 2.5e-6]
+    set transistors [table [file join $folder track track_window.txt] {time v(pa) v(target)} 100]
+    write_rows $work/model_track.dat [track_rows $transistors 1.5e-6 2.5e-6]
+    set model_error [format %.1f [dict get $figures model_err_rms_mv]]
+    set track_error [format %.1f [dict get $figures track_err_rms_mv]]
+    set agreement [format %.1f [dict get $figures agreement_pct]]
+    gnuplot $work/model.gp $png "
+set grid
+set xrange \[1.5:2.5\]
+set xlabel 'time (us)'
+set ylabel 'OUT - target (mV)'
+set key top right
+set title 'Tracking error at tt, 10 MHz envelope: model against transistors ($agreement% apart in RMS)'
+plot '$work/model_track.dat' using 1:4 with lines lw 2 lc rgb '#1f4e9a' title 'transistors, $track_error mV RMS', \\
+     '$work/model.dat' using 1:4 with lines lw 1 lc rgb '#b03020' title 'model, $model_error mV RMS'
+set output
+"
+    puts "wrote $png from [dict get $run command] ([source_line [list $run]]), agreement $agreement%"
+}
+
 # MAIN
 proc datasheet::main {arguments} {
     if {[llength $arguments] != 2} { error "usage: tclsh scripts/datasheet.tcl RUNS DOC" }
@@ -397,6 +425,7 @@ proc datasheet::main {arguments} {
     plot_loop $runs $work [file join $doc datasheet_loop.png]
     plot_wake $runs $work [file join $doc datasheet_wake.png]
     plot_efficiency $runs $work [file join $doc datasheet_efficiency.png]
+    plot_model $runs $work [file join $doc datasheet_model.png]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
