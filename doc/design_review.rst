@@ -168,7 +168,7 @@ U5). They are listed the same way below.
      - A row of our own on the model-only bench holds the model's op-amp
        current share under 35% at every corner, and the planted fault is a
        slip of three times or more.
-     - modelrun (not built yet)
+     - modelrun at every corner, and the threshold-ratio fault
    * - U2
      - Wake at ff_hot, 3.6 V. With the offset at three sigma of the old 1.5 mV
        budget the sum of ripple, gain error and offset is 23.9 mV against a
@@ -271,8 +271,10 @@ wake-mismatch`` at commit afefdc8 (extracted op-amp, tt, 10 seeds).
      - sign-off: track and stab
      - Closed for the tracking error (42.3 mV worst). The UGB stays open, as R6.
    * - U1
-     - modelrun
-     - Open. The model is not built yet.
+     - sign-off: model_opamp_current at every corner; fault threshold_ratio
+     - Closed. The model's op-amp current share is 17.9 to 23.3% at the corners.
+       The fault raised it to 41.8% at tt in a single run of the idle-point
+       model.
    * - U2
      - sign-off: opamp_offset; wake over mismatch
      - Open. The offset is met, but 2 of the 10 seeds leave the band on the

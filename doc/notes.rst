@@ -1183,9 +1183,10 @@ same envelope targets as the transistor decks.
   decks' includes in, reaches the image through a link in the run folder, and
   fails on that warning.
 - The threshold-ratio fault (tests/faults/threshold_ratio.patch, the ITHP mirror
-  at three times its ratio) raised the model's op-amp current share at tt from
-  18.6% to 41.8%, and a 2x slip to 31.6%, both with the parameters of the idle-point
-  model. The 2x slip stays under the 35% row, as the design review expected.
+  at three times its ratio) must move the model's op-amp current share past 35%.
+  With the ITHP threshold typed at three and at two times its value into the tt
+  parameters, the final model gives 40.7% and 29.8%, against 17.9% without the
+  fault. The 2x slip stays under the 35% row, as the design review expected.
 
 Sequencer bench and reset test
 ------------------------------

@@ -37,7 +37,8 @@ a sequencer on the 1.2 V standard cells wakes bias, op-amp and buck in turn.
 
 ## Results
 
-Figures from `make test` on a clean clone at commit afefdc8, whose netlists this commit keeps (`signoff run
+The datasheet, doc/datasheet.md, has the pins, the operating conditions, these results and
+the main curves. Figures from `make test` on a clean clone at commit afefdc8, whose netlists this commit keeps (`signoff run
 signoff/etsm.toml` and `signoff run signoff/opamp.toml`). The op-amp is the extracted
 layout in every bench. The other blocks are schematics with estimated wire loads. The
 sequencer runs event-driven in the whole-modulator benches (track, wake, pd, quiescent) and
@@ -61,8 +62,14 @@ ff_hot unless the row names one corner.
 | logic_errors (own) | sequencer, shifters and VDDL detector on transistors | 0 | 0 | 0 | all | met |
 | replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
 | opamp_offset (own) | op-amp offset at ENV, 20 mismatch samples | at most 0.8 mV one sigma | 0.72 mV | | tt | met |
-| model_agreement | model against transistors | at most 20% | | | | model not built yet |
-| seq rows | sequencer bench, reset test, flow | | | | | not built yet |
+| model_agreement | model against transistors, RMS tracking error over 1.5 to 2.5 us | at most 20% | 1.1% | 4.4% | ff_hot | met |
+| track_error_20mhz (stretch) | RMS tracking error on the model, 20 MHz envelope | at most 100 mV | 66.3 mV | 84.3 mV | ss_hot | met |
+| seq_bench | failed checks of the sequencer bench around the model | 0 | 0 | | tt | met |
+| seq_reset | outputs unknown after EN falls with CLK stopped, Icarus | 0 | 0 | | tt | met |
+| seq_setup_slack | routed sequencer, worst setup slack, slow and fast with 5% derate | at least 0 ns | | 21.39 ns | slow | met |
+| seq_hold_slack | routed sequencer, worst hold slack, slow and fast with 5% derate | at least 0 ns | | 0.13 ns | fast | met |
+| seq_route_violations | routed sequencer, detailed-route violations | 0 | 0 | | | met |
+| model_opamp_current (own) | op-amp current share on the model | at most 35% | 17.9% | 23.3% | ss_hot | met |
 
 The op-amp alone (signoff/opamp.toml), with its divider, feed-forward, PA load and inductor,
 its bias current from the bench and ISENSE held at OUT:
@@ -131,9 +138,10 @@ prints first.
 | cells/ | one SPICE subcircuit a block, and the top level etsm.spice |
 | layout/ | the op-amp's layout script in Magic Tcl, and the plot script, a KLayout macro in Python because KLayout runs no Tcl and Magic plots nothing without a display |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the real-number model of the modulator in SystemVerilog, and its tracking bench |
 | flow/ | the sequencer's run through the kit's stock OpenROAD flow, in Tcl |
 | benches/ | ngspice decks, one a bench, the board around the modulator, and the sequencer's SystemVerilog testbenches |
-| scripts/ | Tcl: synthesis, netlist conversion, envelope generator, finger merging of the extracted op-amp, and the tables of the crossed-corner and mismatch runs |
+| scripts/ | Tcl: synthesis, netlist conversion, envelope generator, finger merging of the extracted op-amp, the model's parameter fits and bench, the sequencer bench, the datasheet plots, and the tables of the crossed-corner and mismatch runs |
 | signoff/ | the configurations (etsm.toml for the modulator, opamp.toml for the drawn op-amp), the locked limits and the open items |
 | tests/ | unit tests, their cases and the planted faults |
 | doc/ | design review, design notes |

@@ -54,6 +54,7 @@ falling, so the modulator stays off when VDD comes up before VDDL.
 | ENV | 0.25 to 1.25 V, so OUT is 0.5 to 2.5 V |
 | ITHP and ITHN | about 15 uA each, 160 kohm from VDD, 15 mA at the op-amp's output |
 | CLK | 40 MHz |
+| EN at power-up | low until VDDL is valid, because EN low is the sequencer's only reset |
 
 Every row is held at five corners, where the resistors, capacitors and bipolar devices
 take the kit corner that goes with the transistors' own.
@@ -172,4 +173,48 @@ since.
 
 ## Real-number model
 
-The real-number model and its figures will be described here once the model is built.
+model/etsm.sv is a real-number SystemVerilog model of the modulator with its PA load and
+inductor. It runs in Icarus at a fixed 10 ps step on the same envelope targets as
+the transistor decks, with rtl/seq.sv driving its enables. Its equations are those of the
+blocks:
+
+- The op-amp is a first stage with a finite-gain pole, an output-stage pole and an
+  output curve into the load. The loop is fitted to the op-amp's loop gain with the PA
+  load and the inductor at three op-amp currents (sinking 30 mA, idle, sourcing 30 mA),
+  because the class-AB stage's output resistance falls several times away from idle.
+  The output curve's slope is the fitted resistance at each current.
+- The ripple feed-forward reaches the feedback node through a capacitive path and a
+  resistive path behind a DC block, fitted to the op-amp's SW-to-OUT response from 5 to
+  50 MHz.
+- The comparator switches on the op-amp current at its two thresholds after its delay
+  and the drivers' delay, with the dead time between the switches, their on-resistances,
+  the zero-current detector's trip and the body diodes in the dead time.
+- The supply energy counts the analog quiescent current, the current that the op-amp
+  sources, the inductor current through the PMOS switch, and the switching energy of
+  each cycle.
+
+scripts/model.tcl takes every parameter from block benches at the bench's corner:
+benches/model/loop.sp (loop gain at three currents, SW-to-OUT response, quiescent current
+and current limits), and the comparator, buck and detector benches. Two benches of the
+sign-off run it. The model bench also runs the transistor track deck stopped at 2.5 us
+and compares the RMS tracking errors over 1.5 to 2.5 us, and runs the 20 MHz envelope on
+the model. The modelrun bench prints the model's own figures on the 10 MHz envelope over
+1.5 to 3.5 us.
+
+| corner | model error (mV) | transistor error (mV) | agreement | 20 MHz error on the model (mV) |
+|---|---|---|---|---|
+| tt | 31.9 | 31.6 | 1.1% | 66.3 |
+| ss_cold | 36.4 | 36.2 | 0.6% | 80.3 |
+| ss_hot | 38.7 | 37.9 | 2.0% | 84.3 |
+| ff_cold | 29.3 | 28.4 | 3.3% | 53.4 |
+| ff_hot | 29.9 | 28.6 | 4.4% | 56.5 |
+
+These figures come from `signoff sim signoff/etsm.toml model` at the five corners at
+commit d162704 (model against the extracted op-amp and schematic blocks).
+
+![The model's tracking error against the transistors' at tt](datasheet_model.png)
+
+The model follows the transistors' error waveform closely, including the lag of about
+2 ns and the steps at the switch edges. Its ripple is somewhat larger and shifted in phase.
+Made by `signoff sim signoff/etsm.toml model --corner tt` through `make datasheet` at
+commit ee658b3, extracted op-amp and schematic blocks.
