@@ -1,4 +1,4 @@
-# Procedures shared by the table scripts.
+# Procedures shared by the table scripts and the model's bench.
 
 # A script stops at its first error, with its own name in front of the message.
 proc fail {message} {

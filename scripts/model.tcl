@@ -6,12 +6,8 @@
 # signoff starts it in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set.
 
 set root [pwd]
+source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] modelfit.tcl]
-
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
 
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }

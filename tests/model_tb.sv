@@ -71,7 +71,6 @@ module model_tb;
   // with the voltage across the coil over its inductance.
   task automatic slopes_case;
     real i_start;
-    real expected;
     real v_across;
     integer seen_p;
     integer seen_n;

@@ -161,3 +161,13 @@ set figures [model_figures "model_err_rms_mv = 36.1\nmodel_opamp_irms_pct = 18.6
 check model_figures_known [expr {[dict get $figures model_err_rms_mv] == 36.1 && [dict get $figures model_eff_pct] == 63.1}]
 check model_figures_missing [catch {model_figures "model_err_rms_mv = 36.1\nmodel_eff_pct = 63.1\n"}]
 check model_figures_garbled [catch {model_figures "model_err_rms_mv = x\nmodel_opamp_irms_pct = 18.6\nmodel_eff_pct = 63.1\n"}]
+
+# COMMAND
+# Outside signoff, or with a wrong mode, the bench stops before any simulation.
+set saved [array get env SIGNOFF_*]
+foreach name [array names env SIGNOFF_*] { unset env($name) }
+lassign [run_tool tclsh scripts/model.tcl run] status text
+check model_command_outside_signoff [expr {$status != 0 && [string match "*SIGNOFF_DIR is not set*" $text]}] $text
+lassign [run_tool tclsh scripts/model.tcl fit] status text
+check model_command_wrong_mode [expr {$status != 0 && [string match "*usage*" $text]}] $text
+array set env $saved
