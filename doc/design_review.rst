@@ -272,7 +272,7 @@ wake-mismatch`` at commit afefdc8 (extracted op-amp, tt, 10 seeds).
      - Closed for the tracking error (42.3 mV worst). The UGB stays open, as R6.
    * - U1
      - sign-off: model_opamp_current at every corner; fault threshold_ratio
-     - Closed. The model's op-amp current share is 17.9 to 23.3% at the corners.
+     - Closed. The model's op-amp current share is 17.7 to 25.5% at the corners.
        The fault raised it to 41.8% at tt in a single run of the idle-point
        model.
    * - U2

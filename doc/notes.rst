@@ -1152,7 +1152,7 @@ ripple feed-forward into the feedback node, the hysteresis comparator on the op-
 current with its delay, the dead time, the switch resistances, the zero-current
 detector, the inductor with its series resistance, and the supply energy. It steps
 at 10 ps in Icarus. scripts/model.tcl runs the block benches at the corner
-(benches/model/loop.sp, hyscomp, buck and zcd), fits the loop and the
+(benches/model/loop.sp and comparator.sp, buck and zcd), fits the loop and the
 feed-forward to their responses, writes the parameters and runs the model on the
 same envelope targets as the transistor decks.
 
@@ -1176,6 +1176,14 @@ same envelope targets as the transistor decks.
   (about 30% off at 16 MHz). The op-amp has a second, resistive path behind a DC
   block (XRFF and XCFB), and the form with both paths fits within about 10%
   from 5 to 50 MHz.
+- The first sign-off with the model could not run the threshold-ratio fault. The model
+  took its thresholds from the comparator's own bench, whose ramps reach only about
+  1.2 times the thresholds, so with the mirror at three times its ratio no trip was
+  found and the model bench stopped, which is no value rather than a failed row.
+  benches/model/comparator.sp ramps to four times the thresholds at 1 uA/ns, then
+  finds each trip on a slow ramp around it and the delay on a step to 1.5 times it,
+  at OUT 1.6 V. Under the fault it reads 43.9 mA at tt. It also takes about a third of
+  the time of the comparator's own bench.
 - The agreement bench's first transistor run had no sequencer. ngspice lowers the
   case of the co-simulation's path, so $ROOT in benches/sequencer.inc became
   $root, the image was not found, and ngspice ran on with a warning. The enables

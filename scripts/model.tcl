@@ -125,7 +125,7 @@ foreach point {sink idle source} {
 if {[catch {fit_feedforward [read_response [file join $run_dir loop ripple_transfer.txt]] $loops(idle)} result]} { fail $result }
 lassign $result feed feed_misfit
 
-lassign [need [simulate comparator benches/hyscomp.sp] {thr_p_ma thr_n_ma delay_ns} "the comparator bench"] \
+lassign [need [simulate comparator benches/model/comparator.sp] {thr_p_ma thr_n_ma delay_ns} "the comparator bench"] \
     thr_p_ma thr_n_ma comp_delay_ns
 lassign [need [simulate buck benches/buck.sp] {dead_min_ns dead_max_ns ron_p_ohm ron_n_ohm loss_mw iload_ma drive_delay_ns} "the buck bench"] \
     dead_min_ns dead_max_ns ron_p_ohm ron_n_ohm loss_mw iload_ma drive_delay_ns

@@ -69,11 +69,13 @@ take the kit corner that goes with the transistors' own.
 
 ## Results
 
-The figures come from the sign-off run with the extracted op-amp, `make test` on a clean
-clone at commit afefdc8, whose netlists are unchanged since. The op-amp is the extracted
-layout in every bench, and the other blocks are schematics with estimated wire loads.
-Typical is the tt corner, and worst is the worst of the five corners unless the row names
-one corner. Rows marked (own) are the project's own rows beside the specification's.
+The figures come from the sign-off, `.ci/run` on a clean clone at commit aa2e5fb. The
+op-amp is the extracted layout in every bench, and the other blocks are schematics with
+estimated wire loads. The model rows come from the real-number model with its parameters
+from block benches at the same corner, the seq rows from Icarus, and the flow rows from
+the stock OpenROAD flow. Typical is the tt corner, and worst is the worst of the five
+corners unless the row names one corner. Rows marked (own) are the project's own rows
+beside the specification's.
 
 | row | figure | limit | typical | worst | at | status |
 |---|---|---|---|---|---|---|
@@ -88,17 +90,18 @@ one corner. Rows marked (own) are the project's own rows beside the specificatio
 | pd_current | power-down current, CLK stopped | at most 2 uA | | 0.56 uA | ff_hot | met |
 | quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | 28.0 mW | | tt | met |
 | replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 8.0% | | tt | met |
-| model_agreement | real-number model against transistors, RMS tracking error | at most 20% | | | | not built yet |
-| track_error_20mhz | RMS tracking error on the model, 20 MHz envelope (stretch) | at most 100 mV | | | | not built yet |
-| seq_bench | failed checks of the sequencer bench around the model | 0 | | | tt | not built yet |
-| seq_reset | sequencer outputs unknown after reset, Icarus | 0 | | | tt | not built yet |
-| seq_setup_slack | routed sequencer, worst setup slack | at least 0 ns | | | tt | not built yet |
-| seq_hold_slack | routed sequencer, worst hold slack | at least 0 ns | | | tt | not built yet |
-| seq_route_violations | routed sequencer, detailed-route violations | 0 | | | tt | not built yet |
+| model_agreement | real-number model against transistors, RMS tracking error over 1.5 to 2.5 us | at most 20% | 1.1% | 4.4% | ff_hot | met |
+| track_error_20mhz | RMS tracking error on the model, 20 MHz envelope (stretch) | at most 100 mV | 66.3 mV | 84.3 mV | ss_hot | met |
+| seq_bench | failed checks of the sequencer bench around the model | 0 | 0 | | tt | met |
+| seq_reset | sequencer outputs unknown after EN falls with CLK stopped, Icarus | 0 | 0 | | tt | met |
+| seq_setup_slack | routed sequencer, worst setup slack, slow and fast with 5% derate | at least 0 ns | | 21.39 ns | slow | met |
+| seq_hold_slack | routed sequencer, worst hold slack, slow and fast with 5% derate | at least 0 ns | | 0.13 ns | fast | met |
+| seq_route_violations | routed sequencer, detailed-route violations | 0 | 0 | | | met |
 | pd_out_peak (own) | OUT's peak in power-down, VDDL 1 us after VDD | at most 100 mV | 64 mV | 73 mV | ss_cold | met |
 | logic_errors (own) | sequencer, shifters and VDDL detector on transistors | 0 | 0 | 0 | all | met |
 | replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
 | opamp_offset (own) | op-amp offset at ENV, 20 mismatch samples | at most 0.8 mV one sigma | 0.72 mV | | tt | met |
+| model_opamp_current (own) | op-amp RMS current over load RMS current on the model | at most 35% | 17.8% | 25.5% | ss_hot | met |
 
 The loop's unity-gain frequency is lowest at the idle point with OUT at 0.5 V. More tail
 or idle current in the op-amp would raise it, but the quiescent power is already 28.0 of
@@ -195,7 +198,8 @@ blocks:
 
 scripts/model.tcl takes every parameter from block benches at the bench's corner:
 benches/model/loop.sp (loop gain at three currents, SW-to-OUT response, quiescent current
-and current limits), and the comparator, buck and detector benches. Two benches of the
+and current limits), benches/model/comparator.sp (trip currents and delay at OUT 1.6 V),
+and the buck and detector benches. Two benches of the
 sign-off run it. The model bench also runs the transistor track deck stopped at 2.5 us
 and compares the RMS tracking errors over 1.5 to 2.5 us, and runs the 20 MHz envelope on
 the model. The modelrun bench prints the model's own figures on the 10 MHz envelope over
@@ -209,8 +213,18 @@ the model. The modelrun bench prints the model's own figures on the 10 MHz envel
 | ff_cold | 29.3 | 28.4 | 3.3% | 53.4 |
 | ff_hot | 29.9 | 28.6 | 4.4% | 56.5 |
 
-These figures come from `signoff sim signoff/etsm.toml model` at the five corners at
-commit d162704 (model against the extracted op-amp and schematic blocks).
+These figures come from the sign-off at commit aa2e5fb (model against the extracted
+op-amp and schematic blocks). On its own bench, over 1.5 to 3.5 us, the model gives the
+figures below beside those of the transistor track bench of the same sign-off. Its
+efficiency is 1.6 to 3.0 points below the transistors'.
+
+| corner | tracking error, model / transistors (mV) | op-amp current, model / transistors | efficiency, model / transistors |
+|---|---|---|---|
+| tt | 34.8 / 34.9 | 17.8% / 18.1% | 63.1% / 65.3% |
+| ss_cold | 40.9 / 40.1 | 21.8% / 22.4% | 67.9% / 69.5% |
+| ss_hot | 43.5 / 42.3 | 25.5% / 25.8% | 65.3% / 67.3% |
+| ff_cold | 32.2 / 30.8 | 17.7% / 18.8% | 59.8% / 62.0% |
+| ff_hot | 32.4 / 31.0 | 21.0% / 20.4% | 56.8% / 59.8% |
 
 ![The model's tracking error against the transistors' at tt](datasheet_model.png)
 
