@@ -272,9 +272,9 @@ wake-mismatch`` at commit afefdc8 (extracted op-amp, tt, 10 seeds).
      - Closed for the tracking error (42.3 mV worst). The UGB stays open, as R6.
    * - U1
      - sign-off: model_opamp_current at every corner; fault threshold_ratio
-     - Closed. The model's op-amp current share is 17.7 to 25.5% at the corners.
-       The fault raised it to 41.8% at tt in a single run of the idle-point
-       model.
+     - Closed. The model's op-amp current share is 17.5 to 24.8% at the
+       corners. With the threshold mirror at three times its ratio it reads
+       39.3 to 42.4% at every corner, so the fault is caught.
    * - U2
      - sign-off: opamp_offset; wake over mismatch
      - Open. The offset is met, but 2 of the 10 seeds leave the band on the
@@ -285,8 +285,9 @@ wake-mismatch`` at commit afefdc8 (extracted op-amp, tt, 10 seeds).
      - Closed.
    * - U4
      - sign-off
-     - Closed in part. The sign-off takes 31 minutes on 8 cores against the
-       30 minutes aimed at, and the model bench is not built yet.
+     - Open. With the model and sequencer benches the whole .ci/run took
+       51 minutes on 8 cores (315 CPU minutes) at commit aa2e5fb, against the
+       30 minutes aimed at. The spec check alone took 41 minutes.
    * - U5
      - sign-off: replica_corners at every corner
      - Closed. 1.00% worst.

@@ -1196,6 +1196,13 @@ same envelope targets as the transistor decks.
   parameters, the final model gives 40.7% and 29.8%, against 17.9% without the
   fault. The 2x slip stays under the 35% row, as the design review expected.
 
+- The model bench takes about 18 minutes a corner on one thread, about 12 of them
+  in the transistor track run to 2.5 us, and the modelrun bench about 4 minutes. With
+  them, the sequencer bench and the flow, the whole .ci/run at commit aa2e5fb took
+  51 minutes on 8 cores (315 CPU minutes), of which the spec check took 41 and the
+  faults 8. That run failed on the threshold-ratio fault, for the reason given
+  above.
+
 Sequencer bench and reset test
 ------------------------------
 

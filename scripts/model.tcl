@@ -118,12 +118,15 @@ foreach tool {ngspice iverilog vvp} {
 lassign [need [simulate loop benches/model/loop.sp] {out_error_mv iq_ma isource_max_ma isink_max_ma} "the loop bench"] \
     out_error_mv iq_ma isource_ma isink_ma
 if {abs($out_error_mv) > 10} { fail "the loop bench missed its operating point by $out_error_mv mV" }
+# A fit that misses its response by more than about 35% RMS (0.3 neper) is no model of it.
 foreach point {sink idle source} {
     if {[catch {fit_loop [read_response [file join $run_dir loop loop_gain_$point.txt]]} result]} { fail $result }
     lassign $result loops($point) misfits($point)
+    if {$misfits($point) > 0.3} { fail "the loop fit at $point misses its response by $misfits($point) neper RMS" }
 }
 if {[catch {fit_feedforward [read_response [file join $run_dir loop ripple_transfer.txt]] $loops(idle)} result]} { fail $result }
 lassign $result feed feed_misfit
+if {$feed_misfit > 0.3} { fail "the feed-forward fit misses its response by $feed_misfit neper RMS" }
 
 lassign [need [simulate comparator benches/model/comparator.sp] {thr_p_ma thr_n_ma delay_ns} "the comparator bench"] \
     thr_p_ma thr_n_ma comp_delay_ns

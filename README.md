@@ -38,11 +38,16 @@ a sequencer on the 1.2 V standard cells wakes bias, op-amp and buck in turn.
 ## Results
 
 The datasheet, doc/datasheet.md, has the pins, the operating conditions, these results and
-the main curves. Figures from `make test` on a clean clone at commit afefdc8, whose netlists this commit keeps (`signoff run
-signoff/etsm.toml` and `signoff run signoff/opamp.toml`). The op-amp is the extracted
-layout in every bench. The other blocks are schematics with estimated wire loads. The
-sequencer runs event-driven in the whole-modulator benches (track, wake, pd, quiescent) and
-as transistors in the logic bench. "Worst" is the worst of tt, ss_cold, ss_hot, ff_cold and
+the main curves. Figures from `.ci/run` on a clean clone at commit aa2e5fb, whose netlists,
+benches and model this commit keeps (`signoff run signoff/etsm.toml` and `signoff run
+signoff/opamp.toml`). The op-amp is the extracted layout in every bench. The other blocks
+are schematics with estimated wire loads. The sequencer runs event-driven in the
+whole-modulator benches (track, wake, pd, quiescent, and the model bench's track run) and
+as transistors in the logic bench. The model's rows come from the real-number model with
+its parameters from block benches at the same corner. The model's comparator bench changed
+after that run, so model_agreement, track_error_20mhz and model_opamp_current are from
+`signoff sim signoff/etsm.toml model` and `modelrun` at the five corners at commit 21519b7. The seq rows come from Icarus and
+the flow rows from the stock OpenROAD flow. "Worst" is the worst of tt, ss_cold, ss_hot, ff_cold and
 ff_hot unless the row names one corner.
 
 | row | figure | limit | tt | worst | at | status |
@@ -62,14 +67,14 @@ ff_hot unless the row names one corner.
 | logic_errors (own) | sequencer, shifters and VDDL detector on transistors | 0 | 0 | 0 | all | met |
 | replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
 | opamp_offset (own) | op-amp offset at ENV, 20 mismatch samples | at most 0.8 mV one sigma | 0.72 mV | | tt | met |
-| model_agreement | model against transistors, RMS tracking error over 1.5 to 2.5 us | at most 20% | 1.1% | 4.4% | ff_hot | met |
-| track_error_20mhz (stretch) | RMS tracking error on the model, 20 MHz envelope | at most 100 mV | 66.3 mV | 84.3 mV | ss_hot | met |
+| model_agreement | model against transistors, RMS tracking error over 1.5 to 2.5 us | at most 20% | 2.6% | 3.9% | ff_cold | met |
+| track_error_20mhz (stretch) | RMS tracking error on the model, 20 MHz envelope | at most 100 mV | 66.6 mV | 84.4 mV | ss_hot | met |
 | seq_bench | failed checks of the sequencer bench around the model | 0 | 0 | | tt | met |
 | seq_reset | outputs unknown after EN falls with CLK stopped, Icarus | 0 | 0 | | tt | met |
 | seq_setup_slack | routed sequencer, worst setup slack, slow and fast with 5% derate | at least 0 ns | | 21.39 ns | slow | met |
 | seq_hold_slack | routed sequencer, worst hold slack, slow and fast with 5% derate | at least 0 ns | | 0.13 ns | fast | met |
 | seq_route_violations | routed sequencer, detailed-route violations | 0 | 0 | | | met |
-| model_opamp_current (own) | op-amp current share on the model | at most 35% | 17.9% | 23.3% | ss_hot | met |
+| model_opamp_current (own) | op-amp current share on the model | at most 35% | 17.5% | 24.8% | ss_hot | met |
 
 The op-amp alone (signoff/opamp.toml), with its divider, feed-forward, PA load and inductor,
 its bias current from the bench and ISENSE held at OUT:

@@ -73,7 +73,10 @@ The figures come from the sign-off, `.ci/run` on a clean clone at commit aa2e5fb
 op-amp is the extracted layout in every bench, and the other blocks are schematics with
 estimated wire loads. The model rows come from the real-number model with its parameters
 from block benches at the same corner, the seq rows from Icarus, and the flow rows from
-the stock OpenROAD flow. Typical is the tt corner, and worst is the worst of the five
+the stock OpenROAD flow. The model's comparator bench changed after that run, so the
+rows model_agreement, track_error_20mhz and model_opamp_current are from
+`signoff sim signoff/etsm.toml model` and `modelrun` at the five corners at commit 21519b7.
+Typical is the tt corner, and worst is the worst of the five
 corners unless the row names one corner. Rows marked (own) are the project's own rows
 beside the specification's.
 
@@ -90,8 +93,8 @@ beside the specification's.
 | pd_current | power-down current, CLK stopped | at most 2 uA | | 0.56 uA | ff_hot | met |
 | quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | 28.0 mW | | tt | met |
 | replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 8.0% | | tt | met |
-| model_agreement | real-number model against transistors, RMS tracking error over 1.5 to 2.5 us | at most 20% | 1.1% | 4.4% | ff_hot | met |
-| track_error_20mhz | RMS tracking error on the model, 20 MHz envelope (stretch) | at most 100 mV | 66.3 mV | 84.3 mV | ss_hot | met |
+| model_agreement | real-number model against transistors, RMS tracking error over 1.5 to 2.5 us | at most 20% | 2.6% | 3.9% | ff_cold | met |
+| track_error_20mhz | RMS tracking error on the model, 20 MHz envelope (stretch) | at most 100 mV | 66.6 mV | 84.4 mV | ss_hot | met |
 | seq_bench | failed checks of the sequencer bench around the model | 0 | 0 | | tt | met |
 | seq_reset | sequencer outputs unknown after EN falls with CLK stopped, Icarus | 0 | 0 | | tt | met |
 | seq_setup_slack | routed sequencer, worst setup slack, slow and fast with 5% derate | at least 0 ns | | 21.39 ns | slow | met |
@@ -101,7 +104,7 @@ beside the specification's.
 | logic_errors (own) | sequencer, shifters and VDDL detector on transistors | 0 | 0 | 0 | all | met |
 | replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
 | opamp_offset (own) | op-amp offset at ENV, 20 mismatch samples | at most 0.8 mV one sigma | 0.72 mV | | tt | met |
-| model_opamp_current (own) | op-amp RMS current over load RMS current on the model | at most 35% | 17.8% | 25.5% | ss_hot | met |
+| model_opamp_current (own) | op-amp RMS current over load RMS current on the model | at most 35% | 17.5% | 24.8% | ss_hot | met |
 
 The loop's unity-gain frequency is lowest at the idle point with OUT at 0.5 V. More tail
 or idle current in the op-amp would raise it, but the quiescent power is already 28.0 of
@@ -207,28 +210,30 @@ the model. The modelrun bench prints the model's own figures on the 10 MHz envel
 
 | corner | model error (mV) | transistor error (mV) | agreement | 20 MHz error on the model (mV) |
 |---|---|---|---|---|
-| tt | 31.9 | 31.6 | 1.1% | 66.3 |
-| ss_cold | 36.4 | 36.2 | 0.6% | 80.3 |
-| ss_hot | 38.7 | 37.9 | 2.0% | 84.3 |
-| ff_cold | 29.3 | 28.4 | 3.3% | 53.4 |
-| ff_hot | 29.9 | 28.6 | 4.4% | 56.5 |
+| tt | 32.4 | 31.6 | 2.6% | 66.6 |
+| ss_cold | 36.3 | 36.2 | 0.2% | 80.3 |
+| ss_hot | 38.6 | 37.9 | 1.8% | 84.4 |
+| ff_cold | 29.5 | 28.4 | 3.9% | 53.9 |
+| ff_hot | 29.7 | 28.6 | 3.7% | 57.0 |
 
-These figures come from the sign-off at commit aa2e5fb (model against the extracted
-op-amp and schematic blocks). On its own bench, over 1.5 to 3.5 us, the model gives the
-figures below beside those of the transistor track bench of the same sign-off. Its
-efficiency is 1.6 to 3.0 points below the transistors'.
+These figures come from `signoff sim signoff/etsm.toml model` at the five corners at
+commit 21519b7 (model against the extracted op-amp and schematic blocks). On its own
+bench, over 1.5 to 3.5 us, the model gives the figures below at the same commit, beside
+those of the transistor track bench of the sign-off at commit aa2e5fb. Its efficiency is 1.5 to 2.7 points below the transistors'.
 
 | corner | tracking error, model / transistors (mV) | op-amp current, model / transistors | efficiency, model / transistors |
 |---|---|---|---|
-| tt | 34.8 / 34.9 | 17.8% / 18.1% | 63.1% / 65.3% |
-| ss_cold | 40.9 / 40.1 | 21.8% / 22.4% | 67.9% / 69.5% |
-| ss_hot | 43.5 / 42.3 | 25.5% / 25.8% | 65.3% / 67.3% |
-| ff_cold | 32.2 / 30.8 | 17.7% / 18.8% | 59.8% / 62.0% |
-| ff_hot | 32.4 / 31.0 | 21.0% / 20.4% | 56.8% / 59.8% |
+| tt | 34.9 / 34.9 | 17.5% / 18.1% | 63.4% / 65.3% |
+| ss_cold | 40.9 / 40.1 | 21.4% / 22.4% | 68.0% / 69.5% |
+| ss_hot | 43.3 / 42.3 | 24.8% / 25.8% | 65.4% / 67.3% |
+| ff_cold | 32.3 / 30.8 | 17.8% / 18.8% | 59.9% / 62.0% |
+| ff_hot | 32.2 / 31.0 | 18.3% / 20.4% | 57.1% / 59.8% |
 
 ![The model's tracking error against the transistors' at tt](datasheet_model.png)
 
 The model follows the transistors' error waveform closely, including the lag of about
 2 ns and the steps at the switch edges. Its ripple is somewhat larger and shifted in phase.
 Made by `signoff sim signoff/etsm.toml model --corner tt` through `make datasheet` at
-commit ee658b3, extracted op-amp and schematic blocks.
+commit ee658b3, extracted op-amp and schematic blocks. That model took its comparator's
+thresholds and delay from the comparator's own bench (1.1% apart at tt); the plot was not
+drawn again after the model's comparator bench replaced it.
