@@ -94,8 +94,8 @@ bench or test that now covers it.
        ENV.
      - opamp_offset over 20 fixed-seed mismatch samples at tt (offset bench)
 
-The first whole-modulator runs were then read as waveforms, which gave six
-more findings (T1 to T6), and a reading of the amended plan gave five (U1 to
+The first whole-modulator runs were then read as waveforms, which gave seven
+more findings (T1 to T7), and a reading of the amended plan gave five (U1 to
 U5). They are listed the same way below.
 
 .. list-table::
@@ -160,6 +160,12 @@ U5). They are listed the same way below.
        definition, and the bench prints the fitted lag and the residual beside
        it.
      - track at every corner; stab
+   * - T7
+     - Track at every corner: SW falls below PVSS in each dead time.
+       Power-down after a wake: the current exceeds 2 uA for microseconds.
+     - low
+     - Datasheet and README state both.
+     - No bench reads SW's low swing or the current after a wake
    * - U1
      - A threshold mirror drawn at twice its ratio. The model moves with the
        transistors, so no binding row fails, and the op-amp current reaches

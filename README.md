@@ -60,7 +60,7 @@ ff_hot unless the row names one corner.
 | loop_pm | loop phase margin, worst of nine points | at least 50 deg | 60.2 deg | 51.5 deg | ff_cold | met |
 | bias_startup | bias within 5% after enable or ramp | at most 200 ns | 40.9 ns | 47.7 ns | ss_hot | met |
 | wake_time | enable to OUT within 20 mV of 1.6 V | at most 1000 ns | 513 ns | 1496 ns | ff_cold | met at tt and ss_cold, missed at the other three |
-| pd_current | power-down current, CLK stopped | at most 2 uA | | 0.56 uA | ff_hot | met |
+| pd_current | power-down current, CLK stopped, settled with EN low since power-up, above 2 uA for microseconds after a wake | at most 2 uA | | 0.56 uA | ff_hot | met when settled |
 | quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | 28.0 mW | | tt | met |
 | replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 8.0% | | tt | met |
 | pd_out_peak (own) | OUT's peak in power-down, VDDL 1 us after VDD | at most 100 mV | 64 mV | 73 mV | ss_cold | met |
@@ -75,6 +75,11 @@ ff_hot unless the row names one corner.
 | seq_hold_slack | routed sequencer, worst hold slack, slow and fast with 5% derate | at least 0 ns | | 0.13 ns | fast | met |
 | seq_route_violations | routed sequencer, detailed-route violations | 0 | 0 | | | met |
 | model_opamp_current (own) | op-amp current share on the model | at most 35% | 17.5% | 24.8% | ss_hot | met |
+
+The power-down figure is the settled current with EN low since power-up. After a wake the
+current stays above 2 uA for the first microseconds after EN falls and decays to this
+figure over tens of microseconds, because the op-amp's reference branches and tail have no
+power-down clamp.
 
 The op-amp alone (signoff/opamp.toml), with its divider, feed-forward, PA load and inductor,
 its bias current from the bench and ISENSE held at OUT:

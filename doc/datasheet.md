@@ -40,7 +40,13 @@ falling, so the modulator stays off when VDD comes up before VDDL.
 | ITHP | sourcing threshold of the comparator, open in power-down | in | analog current | about 15 uA from VDD through 160 kohm |
 | ITHN | sinking threshold of the comparator, open in power-down | in | analog current | about 15 uA from VDD through 160 kohm |
 | OUT | PA supply, op-amp output and feedback sense | out | analog | 0.5 to 2.5 V, up to 125 mA into the PA |
-| SW | switching node, to the external inductor | out | power | 0 to PVDD |
+| SW | switching node, to the external inductor | out | power | up to PVDD, and below PVSS in each dead time until the NMOS switch conducts |
+
+SW is not clamped at PVSS. When the PMOS switch turns off, the inductor current pulls SW
+below PVSS until the NMOS switch's drain junction and then its channel take the current,
+so that junction is forward biased into the substrate in every dead time. The pad, its
+ESD devices and the guard rings around SW must allow for it. No bench measures the size of
+this excursion.
 
 ## Operating conditions
 
@@ -90,7 +96,7 @@ beside the specification's.
 | loop_pm | loop phase margin, worst of nine points | at least 50 deg | 60.2 deg | 51.5 deg | ff_cold | met |
 | bias_startup | bias within 5% after enable or supply ramp | at most 200 ns | 40.9 ns | 47.7 ns | ss_hot | met |
 | wake_time | enable to OUT within 20 mV of 1.6 V | at most 1000 ns | 513 ns | 1496 ns | ff_cold | met at tt and ss_cold, missed at the other three |
-| pd_current | power-down current, CLK stopped | at most 2 uA | | 0.56 uA | ff_hot | met |
+| pd_current | power-down current, CLK stopped, settled with EN low since power-up, above 2 uA for microseconds after a wake | at most 2 uA | | 0.56 uA | ff_hot | met when settled |
 | quiescent_power | enabled, 1.6 V target, no load | at most 30 mW | 28.0 mW | | tt | met |
 | replica_match | replica ratio error at the thresholds, 20 mismatch samples | at most 15% | 8.0% | | tt | met |
 | model_agreement | real-number model against transistors, RMS tracking error over 1.5 to 2.5 us | at most 20% | 2.6% | 3.9% | ff_cold | met |
@@ -105,6 +111,11 @@ beside the specification's.
 | replica_corners (own) | replica ratio error without mismatch | at most 15% | 0.8% | 1.0% | ff_cold | met |
 | opamp_offset (own) | op-amp offset at ENV, 20 mismatch samples | at most 0.8 mV one sigma | 0.72 mV | | tt | met |
 | model_opamp_current (own) | op-amp RMS current over load RMS current on the model | at most 35% | 17.5% | 24.8% | ss_hot | met |
+
+The power-down figure is the settled current with EN low since power-up. After a wake the
+current stays above the 2 uA limit for the first microseconds after EN falls and decays to
+this figure over tens of microseconds, because the op-amp's reference branches and tail
+have no power-down clamp.
 
 The loop's unity-gain frequency is lowest at the idle point with OUT at 0.5 V. More tail
 or idle current in the op-amp would raise it, but the quiescent power is already 28.0 of
