@@ -1105,43 +1105,138 @@ samples 8.0% and the offset 0.72 mV one sigma.
 CPU time
 --------
 
-Wall time of each run in the sign-off on 8 cores, where every core runs one
-single-threaded ngspice job, so a run's wall time is close to its CPU time.
-Schematic, tt:
+Minutes of each bench and fault at each corner in the sign-off of ``.ci/run`` on a
+clean clone at commit 6c79789, with an empty HOME, on 8 cores. Each ngspice run is one
+single-threaded job, so the time of a run from its command to its last log line is
+taken as its CPU time. The model bench runs its own transistor track deck to 2.5 us
+beside the track bench.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - simulated
-     - time
-     - budget
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
    * - track
-     - 3.5 us
-     - 9.3 min
-     - 15 min
+     - 17.5
+     - 17.6
+     - 15.3
+     - 21.2
+     - 18.0
+   * - model (with its own track run to 2.5 us)
+     - 17.5
+     - 17.1
+     - 16.3
+     - 19.5
+     - 17.5
    * - wake
-     - 1.6 us
-     - 3.5 min
-     - 10 min
-   * - quiescent
-     - 3.5 us
-     - 2.3 min
-     - 10 min
-   * - pd
-     - 3 us
-     - 0.6 min
-     - 3 min
+     - 7.9
+     - 7.6
+     - 6.9
+     - 9.2
+     - 8.3
+   * - modelrun
+     - 4.1
+     - 4.4
+     - 4.1
+     - 4.2
+     - 4.1
    * - logic
-     - 1.2 us
-     - 0.8 min
-     - 1 min
+     - 1.8
+     - 1.8
+     - 1.5
+     - 2.0
+     - 1.8
+   * - stab
+     - 1.2
+     - 1.4
+     - 1.1
+     - 1.0
+     - 0.8
+   * - pd
+     - 1.0
+     - 1.0
+     - 1.1
+     - 1.0
+     - 0.9
+   * - replica (tt with 20 mismatch samples)
+     - 5.5
+     - 0.4
+     - 0.2
+     - 0.3
+     - 0.2
+   * - startup
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+   * - quiescent
+     - 3.5
+     - -
+     - -
+     - -
+     - -
+   * - offset (20 mismatch samples)
+     - 2.3
+     - -
+     - -
+     - -
+     - -
+   * - seq (Icarus, no corner)
+     - 0.7
+     - -
+     - -
+     - -
+     - -
+   * - flow (OpenROAD, slow and fast in one run)
+     - 1.8
+     - -
+     - -
+     - -
+     - -
+   * - fault threshold_ratio (modelrun)
+     - 4.1
+     - 4.0
+     - 3.8
+     - 3.4
+     - 3.4
+   * - fault bias_startup_open (startup)
+     - 0.3
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.2
+   * - fault seq_buck_first (seq)
+     - 0.7
+     - -
+     - -
+     - -
+     - -
+   * - opamp: stab (extracted op-amp alone)
+     - 0.4
+     - 0.4
+     - 0.4
+     - 0.3
+     - 0.3
+   * - opamp: fault mirror_over_out (stab)
+     - 0.3
+     - 0.3
+     - 0.3
+     - 0.3
+     - 0.2
 
-The track run took 8.2 to 10.4 minutes at the other corners, and the whole
-sign-off 10.6 minutes (81 CPU minutes). While the buck switches, about 60% of
-the track run's time points lie within 4 ns of a switch edge, most of them in
-the 2 ns before it, where the comparator, the dead-time logic and the drivers
-act.
+These runs sum to 297 minutes. GNU time gave 300 CPU minutes (17,883 s user and 110 s
+system) and 53.3 minutes of wall time for the whole ``.ci/run``, with the build, the
+layout and the unit tests. That is over CI's budget of 240 CPU minutes, and the track
+and model benches take 178 of it between them. The miss stands in signoff/pending.
+
+While the buck switches, about 60% of the track run's time points lie within 4 ns
+of a switch edge, most of them in the 2 ns before it, where the comparator, the
+dead-time logic and the drivers act.
 
 Real-number model
 -----------------
